@@ -1,0 +1,71 @@
+# anktdc build and checks
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+NGSPICE ?= ngspice
+CONFIG := signoff/anktdc.toml
+
+# named corners for design benches outside signoff
+CORNER ?= typical
+process_typical := tt
+vdd_typical := 1.2
+temp_typical := 27
+process_slow := ss
+vdd_slow := 1.08
+temp_slow := 105
+process_fast := ff
+vdd_fast := 1.32
+temp_fast := 0
+PROCESS ?= $(process_$(CORNER))
+VDD ?= $(vdd_$(CORNER))
+TEMP ?= $(temp_$(CORNER))
+DESIGN_DIR = build/design/$(BENCH)-$(CORNER)
+
+.PHONY: all setup check test signoff sweep design clean
+
+all: check
+
+# python packages that the measurements and their tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+# the project's tests: measurements, then the whole sign-off
+check: setup
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# acceptance sweep at one corner (default typical)
+sweep: setup
+	signoff sim $(CONFIG) sweep --corner $(CORNER)
+
+# design bench: make design BENCH=chain CORNER=slow [TEMP=..] [SEED=n for mismatch]
+class_typical := 1
+class_slow := 2
+class_fast := 0
+DECK = $(firstword $(wildcard benches/design/$(BENCH).sp benches/$(BENCH).sp))
+MOS_LIB = mos_$(PROCESS)$(if $(SEED),_mismatch)
+
+design:
+	@test -n "$(DECK)" || { echo "no deck for BENCH=$(BENCH)"; exit 2; }
+	rm -rf $(DESIGN_DIR) && mkdir -p $(DESIGN_DIR)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(DESIGN_DIR)/
+	{ head -n 1 $(DECK); \
+	  echo '.lib cornerMOSlv.lib $(MOS_LIB)'; \
+	  echo '.option seed=$(or $(SEED),1)'; \
+	  echo '.temp $(TEMP)'; \
+	  echo '.param vdd=$(VDD) expected_class=$(class_$(CORNER))'; \
+	  echo '.include sg13g2_stdcell.spice'; \
+	  for cell in $(wildcard cells/*.spice); do echo ".include $(CURDIR)/$$cell"; done; \
+	  tail -n +2 $(DECK) | sed -e '/^\.include \.\.\/cells\//d' -e 's#^\.include \([^/]\)#.include $(CURDIR)/$(dir $(DECK))\1#'; \
+	} > $(DESIGN_DIR)/run.sp
+	cd $(DESIGN_DIR) && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ROOT=$(CURDIR) \
+	  $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@grep -E '^[a-z_0-9]+ = [-+.0-9]' $(DESIGN_DIR)/run.log || { echo "no figure printed"; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time by reading and
+calculation against the specification, with no simulation. The table keeps
+each failing case, its severity, the fix and the run that covers it. A case
+whose covering run belongs to a part not built yet says so and stands on the
+pending list (``signoff/pending``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Launching the detector on the 4th clock edge made the class valid 4.5
+       cycles after reset, so a read at 4.0 cycles saw the reset class.
+     - high
+     - Launch on the 3rd edge and capture on its falling edge (valid 3.5
+       cycles after release).
+     - ``detector`` bench at all three corners, read at 4.0 and 8.0 cycles
+       (row ``detector_class``).
+   * - DR2
+     - A counter flop and AND gate cut the launch pulse to about 4.6 ns, so
+       typical sat 1.4 % from reading slow and a runt could re-enter the line.
+     - high
+     - The kit's latch clock gate (``sg13g2_lgcp_1``) passes one whole high
+       phase, and the capture clock path matches its delay.
+     - ``detector`` bench. The crossing runs at 49 % and 51 % duty are not
+       run yet (pending).
+   * - DR3
+     - An always-on NMOS cannot pull a node above vdd minus a threshold, so a
+       launched rising edge crawled and a fast die at 1.08 V could read slow.
+     - high
+     - The resistor follows an inverter, so every RC node sees a falling edge,
+       and a PMOS precharges each node to vdd while idle.
+     - ``detector`` bench at 1.08 V with 40 mismatch samples at each corner
+       (rows ``detector_class_mismatch``, ``detector_invalid_mismatch``).
+   * - DR4
+     - Equal-width stacked legs gave about 60 ps a cell, not 39 ps.
+     - high
+     - Wide enable devices and a schematic target of 36 ps to 37 ps. The
+       second review's case R1 changed the leg structure again (below).
+     - Design bench ``benches/design/chain.sp``, then row ``lsb_typical``.
+   * - DR5
+     - The fast class gave more than 54 ps inside the supply and temperature
+       range (typical process at 1.32 V read fast).
+     - high
+     - A 38 ps extracted typical LSB and a detector stage delay of 184 ps.
+     - Crossing runs (typical process at 1.32 V from 27 C to 60 C, fast
+       process at 1.08 V and 105 C): not run yet (pending).
+   * - DR6
+     - A fast die at 1.08 V sat within 3 % of the slow threshold.
+     - high
+     - The stage delay of 184 ps moves the slow threshold to a detector
+       factor of 1.13, so fast at 1.08 V reads typical.
+     - Row ``detector_class_mismatch`` at the fast corner.
+   * - DR7
+     - The true and complement swap sat on the wrong taps, which inverts
+       every q bit.
+     - high
+     - The swap follows the edge direction: with tap 0 falling on a rising
+       start, even taps are swapped in ``tdc_saff_array``.
+     - Row ``function`` (``sweep.order_errors``) at every corner.
+   * - DR8
+     - Codes from a stop after start fell were counted as valid codes.
+     - high
+     - The engine sends a code with q[0] low and any other bit high to a
+       reject counter, and the model produces such codes.
+     - The engine bench's second phase. The engine and model are not built
+       yet (pending).
+   * - DR9
+     - Reading LSB and INL through 56 ps steps put quantisation into both.
+     - medium
+     - LSB and INL come from the 31 transition times probed in the same
+       transient, and the codes are checked against them.
+     - ``sweep`` bench and the measurement tests (``tests/test_linearity.py``,
+       ``tests/test_sweep.py``).
+   * - DR10
+     - The first transition lay near 2.8 LSB.
+     - medium
+     - The start replica is shorter than the stop tree by about one cell and
+       one tap buffer, and the sweep runs from -100 ps to 1.76 ns.
+     - Row ``function_typical`` (``sweep.span_codes``) and the printed
+       ``first_transition_lsb`` at every corner.
+   * - DR11
+     - stop_out as a ninth leaf unbalanced the stop tree by 10 ps to 24 ps.
+     - medium
+     - stop_out replaces the 32nd SAFF and loads its leaf like one.
+     - Design bench ``benches/design/stop_tree.sp`` (leaf skew at most
+       2 ps) and the stop arrivals in the ``dnl`` bench.
+   * - DR12
+     - 262 events a code give a DNL sigma of 0.062 LSB, and enables changing
+       near a clock edge split the shift chain.
+     - medium
+     - Stop placed from -0.1 ns to 1.5 ns, synchronised enables, no
+       increments while shifting, shifting waits for events in flight.
+     - The engine bench (rows ``engine_dnl``, ``engine_checks``): not built
+       yet (pending).

@@ -1,0 +1,1 @@
+"""Measurements of anktdc benches: transitions, linearity, sweep order checks."""

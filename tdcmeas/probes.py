@@ -1,0 +1,83 @@
+"""Readers for what the benches write: probe lines in the log and sampled q bits."""
+
+import re
+
+import numpy as np
+
+from .linearity import MeasurementError
+
+PROBE = re.compile(r"^probe\s+(\w+)\s+(.*)$")
+TAPS = 31
+
+
+def read_probes(path):
+    """Collect `probe KIND [INDEX] VALUE` lines. Any probe line that does not parse fails."""
+    scalars, indexed = {}, {}
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        for line in handle:
+            match = PROBE.match(line.strip())
+            if not match:
+                continue
+            kind, rest = match.groups()
+            fields = rest.split()
+            try:
+                if len(fields) == 1:
+                    scalars[kind] = float(fields[0])
+                elif len(fields) == 2:
+                    indexed.setdefault(kind, {})[int(fields[0])] = float(fields[1])
+                else:
+                    raise ValueError
+            except ValueError:
+                raise MeasurementError(f"unparsed probe line: {line.strip()!r}") from None
+    return scalars, indexed
+
+
+def series(indexed, kind, indices):
+    """Values of one probe kind at the given indices, in order; a missing one fails."""
+    table = indexed.get(kind, {})
+    missing = [index for index in indices if index not in table]
+    if missing:
+        raise MeasurementError(f"probe {kind} missing at {missing}")
+    values = np.array([table[index] for index in indices])
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"probe {kind} has a non-finite value")
+    return values
+
+
+def transition_times(scalars, indexed):
+    """Stop-minus-start skew at which each SAFF k = 1..31 turns over.
+
+    The tap crossing is taken from the start pin, the clock arrival from the
+    stop pin, so T_k = (tap_k - start) - (clock_k - stop).
+    """
+    for name in ("start", "stop"):
+        if name not in scalars:
+            raise MeasurementError(f"probe {name} missing")
+    taps = series(indexed, "tap", range(1, TAPS + 1)) - scalars["start"]
+    clocks = series(indexed, "clock", range(1, TAPS + 1)) - scalars["stop"]
+    return taps - clocks
+
+
+def read_bits(path, sample_times):
+    """Sample q0..q30 from a wrdata table (one time column, then one column a bit)
+    at each given time, and threshold them at half the largest value seen."""
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if table.shape[1] != TAPS + 1 or table.shape[0] < 2:
+        raise MeasurementError(f"{path} has {table.shape[1]} columns, expected {TAPS + 1}")
+    time, bits = table[:, 0], table[:, 1:]
+    supply = np.max(bits)
+    if supply <= 0:
+        raise MeasurementError(f"{path} has no high level")
+    rows = []
+    for sample in sample_times:
+        if not time[0] <= sample <= time[-1]:
+            raise MeasurementError(f"sample time {sample} outside the table")
+        index = int(np.argmin(np.abs(time - sample)))
+        level = bits[index] / supply
+        if np.any((level > 0.2) & (level < 0.8)):
+            raise MeasurementError(f"a q bit is between levels at {sample}")
+        rows.append([int(value > 0.5) for value in level])
+    return rows

@@ -1,0 +1,55 @@
+import numpy as np
+import pytest
+
+from tdcmeas import offsets
+from tdcmeas.linearity import MeasurementError
+
+LEVELS = np.arange(-60e-3, 61e-3, 3e-3)
+
+
+def decisions_for(threshold):
+    return (LEVELS > threshold).astype(int)
+
+
+@pytest.mark.parametrize("threshold", [-20e-3, 0.0, 13e-3])
+def test_threshold_found_within_half_a_step(threshold):
+    found = offsets.flip_threshold(LEVELS, decisions_for(threshold))
+    assert found == pytest.approx(threshold, abs=1.5e-3)
+
+
+def test_threshold_sign_is_kept():
+    assert offsets.flip_threshold(LEVELS, decisions_for(20e-3)) > 15e-3
+    assert offsets.flip_threshold(LEVELS, decisions_for(-20e-3)) < -15e-3
+
+
+def test_threshold_out_of_range_fails():
+    with pytest.raises(MeasurementError):
+        offsets.flip_threshold(LEVELS, np.ones(LEVELS.size, dtype=int))
+    with pytest.raises(MeasurementError):
+        offsets.flip_threshold(LEVELS, np.zeros(LEVELS.size, dtype=int))
+
+
+def test_garbled_staircase_fails():
+    with pytest.raises(MeasurementError):
+        offsets.flip_threshold(LEVELS[::-1], decisions_for(0.0))
+    with pytest.raises(MeasurementError):
+        offsets.flip_threshold(LEVELS, decisions_for(0.0)[:-1])
+
+
+def test_offset_moves_one_transition():
+    crossings = 40e-12 * np.arange(1, 32)
+    slopes = np.full(31, 20e-3 / 1e-12)
+    voltage = np.zeros(31)
+    assert offsets.worst_dnl(crossings, voltage, slopes) == pytest.approx(0.0, abs=1e-9)
+    # 160 mV at 20 mV/ps delays transition 11 by 8 ps: code 10 grows, code 11 shrinks
+    voltage[10] = 160e-3
+    values = offsets.dnl_with_offsets(crossings, voltage, slopes)
+    assert values[9] == pytest.approx(0.2, abs=1e-9)
+    assert values[10] == pytest.approx(-0.2, abs=1e-9)
+    voltage[10] = -160e-3
+    assert offsets.dnl_with_offsets(crossings, voltage, slopes)[9] == pytest.approx(-0.2, abs=1e-9)
+
+
+def test_nonpositive_slope_fails():
+    with pytest.raises(MeasurementError):
+        offsets.worst_dnl(40e-12 * np.arange(1, 32), np.zeros(31), np.zeros(31))

@@ -1,0 +1,102 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tdcmeas import probes, sweep
+from tdcmeas.linearity import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+TRANSITIONS = 40e-12 * np.arange(1, 32)
+SKEWS = [-100e-12 + 60e-12 * j for j in range(32)]
+
+
+def ideal_rows():
+    return [[1 if k < sweep.expected_code(skew, TRANSITIONS) else 0 for k in range(31)] for skew in SKEWS]
+
+
+def test_thermometer_code_and_bubble():
+    assert sweep.thermometer_code([1, 1, 0, 0]) == (2, False)
+    assert sweep.thermometer_code([1, 0, 1, 0]) == (2, True)
+    assert sweep.thermometer_code([0, 1, 1, 1]) == (3, True)
+
+
+def test_ideal_sweep_has_no_order_error():
+    assert sum(sweep.order_errors(SKEWS, ideal_rows(), TRANSITIONS, 3e-12)) == 0
+
+
+def test_bubble_and_falling_code_are_counted():
+    rows = ideal_rows()
+    rows[10][2] = 0
+    rows[20] = rows[19][:]
+    rows[21] = [1] * 3 + [0] * 28
+    errors = sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12)
+    assert errors[10] and errors[21]
+    assert not errors[0]
+
+
+def test_inverted_code_is_caught():
+    rows = [[1 - bit for bit in row] for row in ideal_rows()]
+    assert sum(sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12)) >= 28
+
+
+def test_code_off_by_one_near_a_transition_is_excused():
+    rows = ideal_rows()
+    # step 3 lies exactly on transition 2 (80 ps)
+    rows[3] = [1, 1] + [0] * 29
+    assert not sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12)[3]
+    assert sweep.order_errors(SKEWS, rows, TRANSITIONS, 0.0)[3]
+
+
+def test_transition_times_subtract_clock_arrival():
+    scalars = {"start": 10e-9, "stop": 20e-9}
+    indexed = {
+        "tap": {k: 10e-9 + 100e-12 + 40e-12 * k for k in range(1, 32)},
+        "clock": {k: 20e-9 + 130e-12 for k in range(1, 32)},
+    }
+    times = probes.transition_times(scalars, indexed)
+    assert times[0] == pytest.approx(10e-12, abs=1e-15)
+    assert times[30] == pytest.approx(1210e-12, abs=1e-15)
+
+
+def test_missing_probe_fails():
+    scalars = {"start": 0.0, "stop": 0.0}
+    indexed = {"tap": {k: 1e-9 for k in range(1, 31)}, "clock": {k: 1e-9 for k in range(1, 32)}}
+    with pytest.raises(MeasurementError):
+        probes.transition_times(scalars, indexed)
+
+
+def test_garbled_probe_line_fails():
+    with pytest.raises(MeasurementError):
+        probes.read_probes(CASES / "garbled_probe.log")
+
+
+def test_short_bit_table_fails():
+    with pytest.raises(MeasurementError):
+        probes.read_bits(CASES / "short_bits.txt", [1e-9])
+
+
+def run_post(folder):
+    return subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "sweep_post.py")],
+        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+        capture_output=True,
+        text=True,
+    )
+
+
+def test_post_script_on_ideal_case():
+    result = run_post(CASES / "sweep_ideal")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["lsb_ps"]) == pytest.approx(40.0, abs=0.01)
+    assert float(figures["inl_lsb"]) == pytest.approx(0.0, abs=1e-3)
+    assert int(figures["span_codes"]) == 31
+    assert int(figures["order_errors"]) == 0
+
+
+def test_post_script_fails_without_input(tmp_path):
+    assert run_post(tmp_path).returncode != 0
