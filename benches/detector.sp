@@ -1,0 +1,70 @@
+detector class after reset, line with sequencer and leg decoder
+
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vdd}
+Bhalf half 0 V={vdd/2}
+Bexpected expected 0 V={expected_class}
+
+* clock and reset, release 0.3 ns after edge E0 at 5 ns
+Vclk clk_src 0 pulse(0 {vdd} 5n 20p 20p 4.98n 10n)
+Vrst rst_src 0 pwl(0 0 5.3n 0 5.32n {vdd})
+Vovr_en ovr_en_src 0 0
+Vovr1 ovr1_src 0 0
+Vovr0 ovr0_src 0 0
+Xdrv_clk clk_pin clk_src vddd 0 sg13g2_buf_4
+Xdrv_rst rst_n rst_src vddd 0 sg13g2_buf_4
+Xdrv_ovr_en ovr_en ovr_en_src vddd 0 sg13g2_buf_4
+Xdrv_ovr1 ovr1 ovr1_src vddd 0 sg13g2_buf_4
+Xdrv_ovr0 ovr0 ovr0_src vddd 0 sg13g2_buf_4
+
+* clock input buffer
+Xclk_in clk_pin clk vdd 0 tdc_inbuf
+
+* detector
+Xsequencer clk rst_n tap24 tap29 ovr_en ovr1 ovr0 launch pre_b cls1 cls0 en3 en3_b en4 en4_b vdd 0 tdc_sequencer
+Xline launch tap24 tap29 pre_b vdd 0 tdc_det_line
+
+* loads: enable gates of 33 delay cells, class pins into flops
+Cload_en3 en3 0 100f $ delay line enable load estimate
+Cload_en3_b en3_b 0 100f $ delay line enable load estimate
+Cload_en4 en4 0 100f $ delay line enable load estimate
+Cload_en4_b en4_b 0 100f $ delay line enable load estimate
+Xload_cls1 load1 load1_n clk cls1 rst_n vdd 0 sg13g2_dfrbp_1
+Xload_cls0 load0 load0_n clk cls0 rst_n vdd 0 sg13g2_dfrbp_1
+
+.option method=gear reltol=1e-4
+.tran 10p 86n 0 200p
+.control
+set num_threads=1
+save cls1 cls0 launch tap24 tap29 half expected
+run
+
+let mid = v(half)[0]
+let expect = v(expected)[0]
+
+* tap delays from the launch edge
+meas tran t24 trig v(launch) val=$&mid rise=1 targ v(tap24) val=$&mid rise=1
+meas tran t29 trig v(launch) val=$&mid rise=1 targ v(tap29) val=$&mid rise=1
+let tap24_ns = t24*1e9
+let tap29_ns = t29*1e9
+
+* class read 4.0 and 8.0 cycles after release
+meas tran c1_early find v(cls1) at=45.3n
+meas tran c0_early find v(cls0) at=45.3n
+meas tran c1_late find v(cls1) at=85.3n
+meas tran c0_late find v(cls0) at=85.3n
+let bit1_early = c1_early gt mid
+let bit0_early = c0_early gt mid
+let bit1_late = c1_late gt mid
+let bit0_late = c0_late gt mid
+let error_early = abs(bit1_early + bit0_early - expect)
+let error_late = abs(bit1_late + bit0_late - expect)
+let class_error = max(error_early, error_late)
+let invalid = max(bit0_early * (1 - bit1_early), bit0_late * (1 - bit1_late))
+
+echo "class_error = $&class_error"
+echo "invalid = $&invalid"
+echo "tap24_ns = $&tap24_ns"
+echo "tap29_ns = $&tap29_ns"
+.endc
+.end
