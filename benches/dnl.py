@@ -17,9 +17,9 @@ sys.path.insert(0, str(ROOT))
 from tdcmeas import linearity, offsets, probes  # noqa: E402
 
 TAPS = 31
-PERIOD = 1e-9
-FIRST_EDGE = 6e-9
-LEVELS = np.arange(-60e-3, 60e-3 + 1e-6, 3e-3)
+PERIOD = 0.5e-9
+FIRST_EDGE = 1e-9
+LEVELS = np.arange(-45e-3, 45e-3 + 1e-6, 3e-3)
 SLOPE_SPAN = 2e-12
 LIMIT_LSB = 0.6
 PARENTS = ["tdc_core", "tdc_delay_line", "tdc_saff_array", "tdc_det_line"]
@@ -48,9 +48,11 @@ def deck(header, netlist, ovr1, ovr0):
         "Vddd vddd 0 {vdd}",
         "Bhalf half 0 V={vdd/2}",
         "",
-        "* macro with its class forced, one conversion",
-        "Vstart start_src 0 pwl(0 0 1n 0 1.05n {vdd})",
-        "Vstop stop_src 0 pwl(0 0 4n 0 4.05n {vdd})",
+        "* macro held in reset with its class forced, one conversion",
+        "* The stop comes after the start edge has left tap 31 at every corner; the probes time",
+        "* each tap and each SAFF clock on their own, so the code itself is not used.",
+        "Vstart start_src 0 pwl(0 0 0.3n 0 0.35n {vdd})",
+        "Vstop stop_src 0 pwl(0 0 2.6n 0 2.65n {vdd})",
         "Xdrv_start start_pin start_src vddd 0 sg13g2_buf_4",
         "Xdrv_stop stop_pin stop_src vddd 0 sg13g2_buf_4",
         f"Vovr1 ovr1 0 {{{ovr1} * vdd}}",
@@ -59,14 +61,14 @@ def deck(header, netlist, ovr1, ovr0):
         "+ " + " ".join(f"q{k}" for k in range(TAPS)),
         "+ cls1 cls0 stop_out vdd 0 tdc_core",
         "",
-        "* offset staircase on separate SAFFs",
+        "* offset staircase on 31 separate SAFFs of the same draw, clocked while the conversion runs",
         f"Vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE - 50e-12:.4e} 50p 50p {PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})",
         "Xdrv_clk clk_off clk_src vddd 0 sg13g2_buf_4",
         f"Vplus plus half pwl({staircase(+1)})",
         f"Vminus minus half pwl({staircase(-1)})",
         *[f"Xoffset{k} clk_off plus minus qo{k} qob{k} vdd 0 tdc_saff" for k in range(1, TAPS + 1)],
         "",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-3 trtol=1",
         f".tran 0.5n {stop_end:.4e}",
         ".control",
         "set num_threads=1",
@@ -105,16 +107,6 @@ def deck(header, netlist, ovr1, ovr0):
     return "\n".join(lines) + "\n"
 
 
-def flip_levels(flip_times, first_edge):
-    """Differential level at which each SAFF first decided 1."""
-    thresholds = []
-    for time in flip_times:
-        edges = int(np.floor((time - first_edge) / PERIOD + 1e-3))
-        decisions = np.r_[np.zeros(edges + 0, dtype=int), np.ones(len(LEVELS) - edges, dtype=int)]
-        thresholds.append(offsets.flip_threshold(LEVELS, decisions))
-    return np.array(thresholds)
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     ovr1, ovr0 = CLASS_CODE[os.environ["SIGNOFF_EXPECTED_CLASS"]]
@@ -132,7 +124,7 @@ def main():
     transitions = probes.transition_times(scalars, indexed)
     slopes = probes.series(indexed, "slope", range(1, TAPS + 1))
     flips = probes.series(indexed, "flip", range(1, TAPS + 1))
-    thresholds = flip_levels(flips, scalars["edge"])
+    thresholds = offsets.staircase_thresholds(flips, scalars["edge"], PERIOD, LEVELS)
     worst = offsets.worst_dnl(transitions, thresholds, slopes)
 
     print(f"lsb_ps = {linearity.lsb(transitions) * 1e12:.3f}")

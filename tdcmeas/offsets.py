@@ -43,3 +43,23 @@ def dnl_with_offsets(crossings, voltage_offsets, slopes):
 
 def worst_dnl(crossings, voltage_offsets, slopes):
     return abs(worst(dnl_with_offsets(crossings, voltage_offsets, slopes)))
+
+
+def staircase_thresholds(flip_times, first_edge, period, levels):
+    """Thresholds of SAFFs clocked once a period on a rising staircase, from their first 1.
+
+    The level of clock edge i (0-based, edge i at first_edge + i * period) is levels[i], and q
+    rises within the period after the edge that first decides 1.
+    """
+    steps = np.asarray(levels, dtype=float)
+    times = np.asarray(flip_times, dtype=float)
+    if period <= 0 or not np.all(np.isfinite(times)):
+        raise MeasurementError("flip times or clock period garbled")
+    thresholds = []
+    for time in times:
+        edge = int(np.floor((time - first_edge) / period + 1e-3))
+        if edge < 0 or edge >= steps.size:
+            raise MeasurementError("a SAFF flipped outside the staircase")
+        decisions = np.r_[np.zeros(edge, dtype=int), np.ones(steps.size - edge, dtype=int)]
+        thresholds.append(flip_threshold(steps, decisions))
+    return np.array(thresholds)

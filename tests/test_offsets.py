@@ -53,3 +53,29 @@ def test_offset_moves_one_transition():
 def test_nonpositive_slope_fails():
     with pytest.raises(MeasurementError):
         offsets.worst_dnl(40e-12 * np.arange(1, 32), np.zeros(31), np.zeros(31))
+
+
+STAIR = np.arange(-45e-3, 46e-3, 3e-3)
+
+
+def test_staircase_thresholds_from_flip_times():
+    # flips 0.3 ns after edges 5 and 20 of a 0.5 ns staircase starting at 1 ns
+    times = [1e-9 + 5 * 0.5e-9 + 0.3e-9, 1e-9 + 20 * 0.5e-9 + 0.3e-9]
+    found = offsets.staircase_thresholds(times, 1e-9, 0.5e-9, STAIR)
+    assert found[0] == pytest.approx(0.5 * (STAIR[4] + STAIR[5]))
+    assert found[1] == pytest.approx(0.5 * (STAIR[19] + STAIR[20]))
+    # later flip, higher threshold, in either order
+    reversed_found = offsets.staircase_thresholds(times[::-1], 1e-9, 0.5e-9, STAIR)
+    assert reversed_found[0] > reversed_found[1]
+
+
+def test_staircase_flip_on_first_or_after_last_edge_fails():
+    with pytest.raises(MeasurementError):
+        offsets.staircase_thresholds([1.3e-9], 1e-9, 0.5e-9, STAIR)
+    with pytest.raises(MeasurementError):
+        offsets.staircase_thresholds([1e-9 + STAIR.size * 0.5e-9 + 0.3e-9], 1e-9, 0.5e-9, STAIR)
+
+
+def test_staircase_garbled_time_fails():
+    with pytest.raises(MeasurementError):
+        offsets.staircase_thresholds([float("nan")], 1e-9, 0.5e-9, STAIR)

@@ -1,0 +1,73 @@
+# Design notes
+
+Each design failure met while building the schematic, with its cause and fix. Figures are from
+schematic simulations (ngspice, kit models) on the design benches under `benches/design/`, run with
+`make design BENCH=name CORNER=corner`; none comes from a drawn or extracted layout yet.
+
+## Delay line
+
+- **Single-finger legs were too slow.** With ng=1 the input and enable devices of a leg could not
+  reach 36 ps to 37 ps a cell at typical with three legs. Cause: drain and gate area of one long
+  finger on the output. Fix: two fingers (ng=2) on every leg device (`chain`).
+- **Line power 205 µW at typical.** Cause: input devices sized above what the delay needed. Fix:
+  input NMOS 1.25 µm and PMOS 1.88 µm, which gives 36.97 ps a cell and 186 µW for the line (`chain`,
+  typical).
+- **Enable near input width (first suggested remedy for off-leg charge) did not help.** Cause: the
+  off leg's inner node shares charge with the output whatever its width; narrow enables only add
+  series resistance to the on legs. Enables at about the input width, or moved to the output side,
+  gave 36 ps to 37 ps only with larger inputs and scaled the delay worse between 2 and 4 legs. Fix:
+  keep the plan's order (input at the output, enable 5.6 times wider at the rail) and carry the
+  off-leg charge in the budget: the 2-leg to 3-leg delay ratio fell from 1.465 to 1.384 as the
+  enable ratio rose from 3 to 8 (`chain`, typical).
+- **A 2-leg run at slow was cut short.** Cause: the bench's stop time assumed typical delays.
+  Fix: the chain bench runs 15.5 ns, long enough for 4 legs at slow.
+- **First edge after idle is slower.** The first edge after a long idle runs 2.8 % to 5.8 % slower
+  than later ones, because off-leg inner nodes drift to the rail. Not a failure of a row, but the
+  sweep measures the first conversion after capture, and the figure is kept here so that the model
+  carries it.
+
+## Start replica and tap buffers
+
+- **Replica of four inverters took 139 ps.** Cause: too many stages for the tree delay less one cell
+  and one tap buffer. Fix: two inverters, 68 ps at typical (`chain`).
+- **Tap buffer too slow** for the first cut. Fix: upsized both inverters.
+- **Rising and falling taps sampled 33 ps apart (about 0.8 LSB of alternating DNL).** The true
+  output came through two inverters and the complement through one, so t lagged c by an inverter:
+  on rising taps t and c crossed at 0.22 V and on falling taps at 0.82 V. The StrongARM input pair
+  weighs the two edges differently at those common modes, so the bit flipped 0.6 ps after the clock
+  on a rising tap and 32.7 ps before it on a falling tap (`tap_aperture`, typical). A transmission
+  gate in the complement path after a single inverter brought both crossings near mid-rail, but the
+  complement edge then came through a pass gate and the true one through an inverter, and the split
+  stayed 25 ps to 32 ps. Fix: both outputs leave through equal output inverters; the true path's
+  first stage is an inverter and the complement path's first stage an always-on transmission gate.
+  The split is now -0.9 ps at typical, -3.6 ps at slow and +1.9 ps at fast (`tap_aperture`).
+
+## SAFF and stop tree
+
+- **A SAFF lost its decision while stop stayed high after the inputs swapped.** At fast, 105 °C,
+  the low output floated on an off input transistor and leaked up until the latch flipped. Fix: an
+  always-on NMOS (0.15 µm / 0.5 µm) between the input-pair drains, so the low side stays tied to the
+  conducting side; no flip in 10 µs at any corner (`saff_hold`).
+- **The kit's NAND2 SR latch was too slow at slow.** Fix: our own 0.6 µm NAND latch inside the SAFF.
+- **Stop tree delay 253 ps at typical.** Fix: upsized the tree stages: 205.5 ps typical, 325 ps slow,
+  140.9 ps fast, leaf skew 0.19 ps, 0.36 ps and 0.16 ps (`stop_tree`).
+- **q is valid later than 0.5 ns after stop at slow.** Tree delay (325 ps) plus clock-to-q (310 ps)
+  is 635 ps at slow (`stop_tree`, `saff`). Still open: no specification row holds it, but the port
+  table promises it, so it stands on the pending list.
+
+## Detector and sequencer
+
+- **RC stage too slow (1.16 ns).** Fix: resistor 0.15 µm / 0.2 µm and capacitor 0.54 µm / 0.5 µm,
+  184 ps a stage at typical (`det_line`).
+- **Capture window 36 ps long.** The capture clock passed an inverter and a clock gate while the
+  launch gate drove only the line. Fix: two inverter loads on the launch net copy the capture flops'
+  clock pins, so the capture inverter is the only skew left (about 12 ps late at typical).
+
+## Benches
+
+- **`>` inside a .control expression is a redirect.** `let x = (a > b)` wrote to a file and left the
+  figure unset. Fix: `gt` and `lt` in every control block.
+- **The whole-circuit sweep did not finish in 25 minutes.** At reltol 1e-4 a 72 ns run took 260 s
+  of CPU; device evaluation (the PSP model) takes over 80 % of the time. A plain reltol of 1e-3
+  shifted the LSB by 6 % (38.4 ps to 40.8 ps) through loose truncation-error control. Fix: reltol
+  1e-3 with trtol 1, which kept the LSB within 0.2 ps of the reltol 1e-4 run at 15 % less time.
