@@ -1,7 +1,7 @@
 * sweep analysis, shared by sweep.sp and sweep_forced.sp
 .include core_bench.inc
 
-.option method=gear reltol=1e-3 trtol=1
+.option method=trap reltol=1e-3 trtol=1
 .tran 0.5n 372n
 
 .control
@@ -45,7 +45,7 @@ end
 * class held after capture
 meas tran cls_high find v(cls1) at=360n
 meas tran cls_low find v(cls0) at=360n
-let class_read = (cls_high gt mid) * 2 + (cls_low gt mid)
+let class_read = (cls_high gt mid) + (cls_low gt mid)
 echo "class_read = $&class_read"
 
 * q bits for the post script

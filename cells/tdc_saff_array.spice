@@ -1,13 +1,15 @@
 * SAFF column, one per tap 1 to 31
+* The supplies come first: ngspice reads instance tokens past the 100th as parameters, and
+* would turn a port named vdd into the parameter vdd.
 
-.subckt tdc_saff_array
+.subckt tdc_saff_array vdd vss
 + t1 c1 t2 c2 t3 c3 t4 c4 t5 c5 t6 c6 t7 c7 t8 c8
 + t9 c9 t10 c10 t11 c11 t12 c12 t13 c13 t14 c14 t15 c15 t16 c16
 + t17 c17 t18 c18 t19 c19 t20 c20 t21 c21 t22 c22 t23 c23 t24 c24
 + t25 c25 t26 c26 t27 c27 t28 c28 t29 c29 t30 c30 t31 c31
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 vdd vss
++ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30
 
 * Odd taps rise when start rises and even taps fall, so even taps swap t and c
 * to make every bit read 1 once the edge has passed.

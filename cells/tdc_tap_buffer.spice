@@ -4,7 +4,7 @@
 
 .subckt tdc_tap_buffer in t c vdd vss
 
-XMN1 x in vss vss sg13_lv_nmos w=0.45u l=0.13u $ third of a leg, light tap load
+XMN1 x in vss vss sg13_lv_nmos w=0.6u l=0.13u $ half a leg; rising and falling taps reach the crossing 4 ps apart
 XMP1 x in vdd vdd sg13_lv_pmos w=0.68u l=0.13u $ 1.5x NMOS
 XMN2 t x vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives one SAFF input only
 XMP2 t x vdd vdd sg13_lv_pmos w=0.9u l=0.13u $ 1.5x NMOS
