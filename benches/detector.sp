@@ -32,7 +32,7 @@ Cload_en4_b en4_b 0 100f $ delay line enable load estimate
 Xload_cls1 load1 load1_n clk cls1 rst_n vdd 0 sg13g2_dfrbp_1
 Xload_cls0 load0 load0_n clk cls0 rst_n vdd 0 sg13g2_dfrbp_1
 
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-3 trtol=1
 .tran 10p 86n 0 200p
 .control
 set num_threads=1

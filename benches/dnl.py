@@ -68,7 +68,7 @@ def deck(header, netlist, ovr1, ovr0):
         f"Vminus minus half pwl({staircase(-1)})",
         *[f"Xoffset{k} clk_off plus minus qo{k} qob{k} vdd 0 tdc_saff" for k in range(1, TAPS + 1)],
         "",
-        ".option method=gear reltol=1e-3 trtol=1",
+        ".option method=trap reltol=1e-3 trtol=1",
         f".tran 0.5n {stop_end:.4e}",
         ".control",
         "set num_threads=1",

@@ -2,7 +2,7 @@ anktdc supply power at mid-scale
 .param force=0 stop_first=640p stop_step=0
 .include core_bench.inc
 
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-3 trtol=1
 .tran 0.5n 152.5n
 
 .control

@@ -104,3 +104,54 @@ First review
        increments while shifting, shifting waits for events in flight.
      - The engine bench (rows ``engine_dnl``, ``engine_checks``): not built
        yet (pending).
+
+Second review
+-------------
+
+Four cases found by reading the plan after the first review. Each was run
+on the shortest bench that shows it, at schematic level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A switched-off leg's inner node takes charge from the output, so
+       an off leg still speeds the edge and leg count corrects the LSB
+       less than the drive ratio says.
+     - high
+     - Simulated: the effect is real (2-leg to 3-leg delay ratio 1.465,
+       1.435, 1.384 for enable ratios 3, 5, 8), but enables near the input
+       width scaled worse. The plan's order stays, with the off-leg charge
+       in the LSB budget; the corner LSBs are read on the whole circuit.
+     - Design bench ``chain`` (2, 3 and 4 legs at each corner), then rows
+       ``lsb_slow``, ``lsb_fast`` and the spread goal.
+   * - R2
+     - A tester stop range that ends at 1.5 ns leaves the last codes of a
+       good slow die empty, which reads as a DNL failure.
+     - high
+     - The engine's test procedure places stop from -0.1 ns to 1.8 ns, and
+       the engine bench also runs with the slow corner's delays.
+     - Engine bench: not built yet (pending).
+   * - R3
+     - Nothing on sdo marks the first bit, so a tester that starts one
+       clock early shifts every word by one bit.
+     - medium
+     - sdo stays 0 until shifting starts, then sends one start bit at 1
+       before bin 0. The engine bench varies the shift_en phase and leaves
+       an event in flight.
+     - Engine bench: not built yet (pending).
+   * - R4
+     - With stop held high after the inputs swap, the SAFF's low output
+       floats on an off input transistor and can leak into a flip at hot
+       corners.
+     - high
+     - Seen at fast, 105 C. An always-on NMOS (0.15 um / 0.5 um) ties the
+       input-pair drains, so the low side stays driven.
+     - Design bench ``saff_hold``: stop held high 10 us after the swap at
+       105 C at every corner, no flip.

@@ -1,4 +1,4 @@
-tdc_saff hold after a 0 decision with swapped inputs
+anktdc SAFF hold after a 0 decision with swapped inputs
 * Stop rises at 1 ns ahead of the start edge, so both SAFFs decide 0.
 * The taps switch 100 ps later and everything then stays put for 10 us.
 * SAFF 1 sits on a rising tap (odd, inp = t), SAFF 2 on a falling tap (even, inp = c).
