@@ -12,24 +12,7 @@ save xcore.ck0 xcore.ck1 xcore.ck2 xcore.ck3 xcore.ck4 xcore.ck5 xcore.ck6 xcore
 run
 let mid = v(half)[0]
 
-* reference conversion: the first after capture
-meas tran t_start when v(start_pin)=$&mid rise=1
-meas tran t_stop when v(stop_pin)=$&mid rise=1
-echo "probe start $&t_start"
-echo "probe stop $&t_stop"
-
-* tap crossings and SAFF clock arrivals
-let k = 1
-while k < 32
-  meas tran t_tap when v(xcore.t$&k)=v(xcore.c$&k) cross=1 from=$&t_start
-  echo "probe tap $&k $&t_tap"
-  let leaf = floor((k - 1) / 4)
-  meas tran t_clock when v(xcore.ck$&leaf)=$&mid rise=1 from=$&t_stop
-  echo "probe clock $&k $&t_clock"
-  let k = k + 1
-end
-
-* skew of every conversion and its sampling time
+* every conversion: start and stop pin edges, each tap buffer crossing and SAFF clock arrival
 let j = 0
 while j < 32
   let edge = j + 1
@@ -37,8 +20,19 @@ while j < 32
   meas tran t_off when v(stop_pin)=$&mid rise=$&edge
   let skew = t_off - t_on
   let sample = t_on + 6n
+  echo "probe on $&j $&t_on"
+  echo "probe off $&j $&t_off"
   echo "probe skew $&j $&skew"
   echo "probe sample $&j $&sample"
+  let k = 1
+  while k < 32
+    meas tran t_tap when v(xcore.t$&k)=v(xcore.c$&k) cross=1 from=$&t_on
+    let leaf = floor((k - 1) / 4)
+    meas tran t_clock when v(xcore.ck$&leaf)=$&mid rise=1 from=$&t_off
+    echo "probe tap $&j $&k $&t_tap"
+    echo "probe clock $&j $&k $&t_clock"
+    let k = k + 1
+  end
   let j = j + 1
 end
 

@@ -11,7 +11,10 @@ TAPS = 31
 
 
 def read_probes(path):
-    """Collect `probe KIND [INDEX] VALUE` lines. Any probe line that does not parse fails."""
+    """Collect `probe KIND [INDEX [INDEX]] VALUE` lines. Any probe line that does not parse fails.
+
+    Two indices (conversion, tap) are kept as a tuple key.
+    """
     scalars, indexed = {}, {}
     with open(path, encoding="utf-8", errors="replace") as handle:
         for line in handle:
@@ -25,6 +28,9 @@ def read_probes(path):
                     scalars[kind] = float(fields[0])
                 elif len(fields) == 2:
                     indexed.setdefault(kind, {})[int(fields[0])] = float(fields[1])
+                elif len(fields) == 3:
+                    key = (int(fields[0]), int(fields[1]))
+                    indexed.setdefault(kind, {})[key] = float(fields[2])
                 else:
                     raise ValueError
             except ValueError:
@@ -56,6 +62,20 @@ def transition_times(scalars, indexed):
     taps = series(indexed, "tap", range(1, TAPS + 1)) - scalars["start"]
     clocks = series(indexed, "clock", range(1, TAPS + 1)) - scalars["stop"]
     return taps - clocks
+
+
+def conversion_transitions(indexed, conversions):
+    """Transition times of every conversion j: a row of T_k for k = 1..31, each taken as
+    (tap_jk - start_j) - (clock_jk - stop_j) from the start and stop pin edges of conversion j."""
+    starts = series(indexed, "on", range(conversions))
+    stops = series(indexed, "off", range(conversions))
+    table = np.empty((conversions, TAPS))
+    for j in range(conversions):
+        keys = [(j, k) for k in range(1, TAPS + 1)]
+        taps = series(indexed, "tap", keys) - starts[j]
+        clocks = series(indexed, "clock", keys) - stops[j]
+        table[j] = taps - clocks
+    return table
 
 
 def read_bits(path, sample_times):

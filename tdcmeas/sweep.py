@@ -19,20 +19,30 @@ def expected_code(stop_time, transitions):
     return int(np.sum(np.asarray(transitions) < stop_time))
 
 
+def per_step(transitions, steps):
+    """Transitions as one row a step: a single row is used for every step."""
+    marks = np.asarray(transitions, dtype=float)
+    if marks.ndim == 1:
+        marks = np.tile(marks, (steps, 1))
+    if marks.ndim != 2 or marks.shape[0] != steps or marks.shape[1] == 0:
+        raise MeasurementError("transition rows do not pair up with the steps")
+    if not np.all(np.isfinite(marks)):
+        raise MeasurementError("transition times missing")
+    return marks
+
+
 def order_errors(stop_times, bit_rows, transitions, guard):
     """Steps with a bubble, a code below the previous step's, or a code that
-    disagrees with the probed transitions. A step within `guard` of a
-    transition is not compared with the transitions."""
-    if len(stop_times) != len(bit_rows) or not stop_times:
+    disagrees with the probed transitions (one row for all steps, or one row a
+    step). A step within `guard` of a transition is not compared with them."""
+    if len(stop_times) != len(bit_rows) or not len(stop_times):
         raise MeasurementError("stop times and conversions do not pair up")
     if list(stop_times) != sorted(stop_times):
         raise MeasurementError("stop times must increase along the sweep")
-    marks = np.asarray(transitions, dtype=float)
-    if marks.size == 0 or not np.all(np.isfinite(marks)):
-        raise MeasurementError("transition times missing")
+    rows = per_step(transitions, len(stop_times))
     errors = []
     previous = None
-    for stop_time, bits in zip(stop_times, bit_rows):
+    for stop_time, bits, marks in zip(stop_times, bit_rows, rows):
         code, bubble = thermometer_code(bits)
         wrong = bubble or (previous is not None and code < previous)
         if np.min(np.abs(marks - stop_time)) >= guard:
@@ -40,6 +50,28 @@ def order_errors(stop_times, bit_rows, transitions, guard):
         errors.append(bool(wrong))
         previous = code
     return errors
+
+
+def sampling_delay(stop_times, codes, transitions, lsb, step=0.1e-12):
+    """Delay from a SAFF's clock pin to the instant at which it samples, fitted to the codes.
+
+    The probes time each tap buffer's crossing and each SAFF's clock pin, but a SAFF samples its
+    inputs a fixed time after its clock pin, so the code of skew s counts the transitions below
+    s + delay. The delay is searched within two LSBs either way, and the middle of the delays
+    that leave the fewest disagreements is returned.
+    """
+    skews = np.asarray(stop_times, dtype=float)
+    found = np.asarray(codes, dtype=int)
+    if skews.size == 0 or skews.size != found.size:
+        raise MeasurementError("stop times and codes do not pair up")
+    if not (np.isfinite(lsb) and lsb > 0):
+        raise MeasurementError("LSB garbled")
+    marks = per_step(transitions, skews.size)
+    delays = np.arange(-2 * lsb, 2 * lsb + step / 2, step)
+    expected = (marks[None, :, :] < skews[None, :, None] + delays[:, None, None]).sum(axis=2)
+    misses = (expected != found[None, :]).sum(axis=1)
+    best = delays[misses == misses.min()]
+    return float(np.median(best))
 
 
 def span(codes):

@@ -62,6 +62,20 @@ def test_transition_times_subtract_clock_arrival():
     assert times[30] == pytest.approx(1210e-12, abs=1e-15)
 
 
+def test_conversion_transitions_use_each_conversion_edges():
+    indexed = {"on": {0: 10e-9, 1: 20e-9}, "off": {0: 10.2e-9, 1: 20.5e-9}, "tap": {}, "clock": {}}
+    for j, (on, off) in enumerate([(10e-9, 10.2e-9), (20e-9, 20.5e-9)]):
+        for k in range(1, 32):
+            indexed["tap"][(j, k)] = on + 100e-12 + 40e-12 * k + 2e-12 * j
+            indexed["clock"][(j, k)] = off + 130e-12
+    table = probes.conversion_transitions(indexed, 2)
+    assert table[0, 0] == pytest.approx(10e-12, abs=1e-15)
+    assert table[1, 30] == pytest.approx(1212e-12, abs=1e-15)
+    del indexed["clock"][(1, 5)]
+    with pytest.raises(MeasurementError):
+        probes.conversion_transitions(indexed, 2)
+
+
 def test_missing_probe_fails():
     scalars = {"start": 0.0, "stop": 0.0}
     indexed = {"tap": {k: 1e-9 for k in range(1, 31)}, "clock": {k: 1e-9 for k in range(1, 32)}}
@@ -96,7 +110,36 @@ def test_post_script_on_ideal_case():
     assert float(figures["inl_lsb"]) == pytest.approx(0.0, abs=1e-3)
     assert int(figures["span_codes"]) == 31
     assert int(figures["order_errors"]) == 0
+    # the case's SAFFs sample 30 ps after their clock pins
+    assert float(figures["sampling_delay_ps"]) == pytest.approx(30.0, abs=10.0)
 
 
 def test_post_script_fails_without_input(tmp_path):
     assert run_post(tmp_path).returncode != 0
+
+
+def rows_for(transitions):
+    return [[1 if k < sweep.expected_code(skew, transitions) else 0 for k in range(31)] for skew in SKEWS]
+
+
+@pytest.mark.parametrize("delay", [35e-12, -35e-12, 12e-12])
+def test_sampling_delay_found_with_its_sign(delay):
+    # the SAFFs sample `delay` after their clock pins, so their codes follow transitions - delay
+    codes = [sweep.thermometer_code(row)[0] for row in rows_for(TRANSITIONS - delay)]
+    found = sweep.sampling_delay(SKEWS, codes, TRANSITIONS, 40e-12)
+    assert found == pytest.approx(delay, abs=10e-12)
+    assert sum(sweep.order_errors(SKEWS, rows_for(TRANSITIONS - delay), TRANSITIONS - found, 3e-12)) == 0
+
+
+def test_sampling_delay_does_not_hide_an_inverted_code():
+    rows = [[1 - bit for bit in row] for row in rows_for(TRANSITIONS - 30e-12)]
+    codes = [sweep.thermometer_code(row)[0] for row in rows]
+    found = sweep.sampling_delay(SKEWS, codes, TRANSITIONS, 40e-12)
+    assert sum(sweep.order_errors(SKEWS, rows, TRANSITIONS - found, 3e-12)) >= 28
+
+
+def test_sampling_delay_garbled_input_fails():
+    with pytest.raises(MeasurementError):
+        sweep.sampling_delay(SKEWS, [0] * 31, TRANSITIONS, 40e-12)
+    with pytest.raises(MeasurementError):
+        sweep.sampling_delay(SKEWS, [0] * 32, TRANSITIONS, 0.0)

@@ -71,3 +71,12 @@ schematic simulations (ngspice, kit models) on the design benches under `benches
   of CPU; device evaluation (the PSP model) takes over 80 % of the time. A plain reltol of 1e-3
   shifted the LSB by 6 % (38.4 ps to 40.8 ps) through loose truncation-error control. Fix: reltol
   1e-3 with trtol 1, which kept the LSB within 0.2 ps of the reltol 1e-4 run at 15 % less time.
+- **The SAFF array had no supply in the whole circuit.** Its 103-port instance put vdd past the
+  100th token, where ngspice reads parameters, so the port became the parameter `vdd` and the
+  SAFFs sat on a floating node: every q stayed near 0 V and the sweep's codes were all 0. Fix: the
+  array takes its supplies first.
+- **The sweep's order check flagged 18 good conversions.** A SAFF samples its inputs a fixed time
+  after its clock pin (about 40 ps to 70 ps), which the probes of tap crossing and clock pin do not
+  see. Fix: the post script fits that sampling delay to the codes and prints it. The probes of the
+  first conversion also read 3 % to 6 % slow against later ones (the first edge after idle), so
+  every conversion is now probed on its own.
