@@ -1,5 +1,8 @@
 detector class after reset, line with sequencer and leg decoder
 
+* the detector line is a composite of tdc_det_stage, not a leaf block
+.include ../cells/tdc_det_line.spice
+
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Bhalf half 0 V={vdd/2}

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from tdcmeas import linearity, offsets, probes  # noqa: E402
 
-TAPS = 31
+TAPS = probes.TAPS
 PERIOD = 0.5e-9
 FIRST_EDGE = 1e-9
 LEVELS = np.arange(-45e-3, 45e-3 + 1e-6, 3e-3)
@@ -79,8 +79,8 @@ def deck(header, netlist, ovr1, ovr0):
         "let mid = v(half)[0]",
         "meas tran t_start when v(start_pin)=$&mid rise=1",
         "meas tran t_stop when v(stop_pin)=$&mid rise=1",
-        'echo "probe start $&t_start"',
-        'echo "probe stop $&t_stop"',
+        'echo "probe on 0 $&t_start"',
+        'echo "probe off 0 $&t_stop"',
         f"meas tran t_edge when v(clk_off)=$&mid rise=1 from={FIRST_EDGE - PERIOD / 2:.4e}",
         'echo "probe edge $&t_edge"',
         "let k = 1",
@@ -95,9 +95,9 @@ def deck(header, netlist, ovr1, ovr0):
         "  let leaf = floor((k - 1) / 4)",
         "  meas tran t_clock when v(xcore.ck$&leaf)=$&mid rise=1 from=$&t_stop",
         f"  meas tran t_flip when v(qo$&k)=$&mid rise=1 from={FIRST_EDGE - 0.2e-9:.4e}",
-        '  echo "probe tap $&k $&t_tap"',
+        '  echo "probe tap 0 $&k $&t_tap"',
         '  echo "probe slope $&k $&slope"',
-        '  echo "probe clock $&k $&t_clock"',
+        '  echo "probe clock 0 $&k $&t_clock"',
         '  echo "probe flip $&k $&t_flip"',
         "  let k = k + 1",
         "end",
@@ -121,9 +121,11 @@ def main():
             sys.exit(f"ngspice reported: {line}")
 
     scalars, indexed = probes.read_probes(folder / "run.log")
-    transitions = probes.transition_times(scalars, indexed)
+    transitions = probes.conversion_transitions(indexed, 1)[0]
     slopes = probes.series(indexed, "slope", range(1, TAPS + 1))
     flips = probes.series(indexed, "flip", range(1, TAPS + 1))
+    if "edge" not in scalars:
+        sys.exit("probe edge missing from run.log")
     thresholds = offsets.staircase_thresholds(flips, scalars["edge"], PERIOD, LEVELS)
     worst = offsets.worst_dnl(transitions, thresholds, slopes)
 

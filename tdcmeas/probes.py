@@ -50,20 +50,6 @@ def series(indexed, kind, indices):
     return values
 
 
-def transition_times(scalars, indexed):
-    """Stop-minus-start skew at which each SAFF k = 1..31 turns over.
-
-    The tap crossing is taken from the start pin, the clock arrival from the
-    stop pin, so T_k = (tap_k - start) - (clock_k - stop).
-    """
-    for name in ("start", "stop"):
-        if name not in scalars:
-            raise MeasurementError(f"probe {name} missing")
-    taps = series(indexed, "tap", range(1, TAPS + 1)) - scalars["start"]
-    clocks = series(indexed, "clock", range(1, TAPS + 1)) - scalars["stop"]
-    return taps - clocks
-
-
 def conversion_transitions(indexed, conversions):
     """Transition times of every conversion j: a row of T_k for k = 1..31, each taken as
     (tap_jk - start_j) - (clock_jk - stop_j) from the start and stop pin edges of conversion j."""

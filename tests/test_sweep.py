@@ -51,13 +51,14 @@ def test_code_off_by_one_near_a_transition_is_excused():
     assert sweep.order_errors(SKEWS, rows, TRANSITIONS, 0.0)[3]
 
 
-def test_transition_times_subtract_clock_arrival():
-    scalars = {"start": 10e-9, "stop": 20e-9}
+def test_transitions_subtract_clock_arrival():
     indexed = {
-        "tap": {k: 10e-9 + 100e-12 + 40e-12 * k for k in range(1, 32)},
-        "clock": {k: 20e-9 + 130e-12 for k in range(1, 32)},
+        "on": {0: 10e-9},
+        "off": {0: 20e-9},
+        "tap": {(0, k): 10e-9 + 100e-12 + 40e-12 * k for k in range(1, 32)},
+        "clock": {(0, k): 20e-9 + 130e-12 for k in range(1, 32)},
     }
-    times = probes.transition_times(scalars, indexed)
+    times = probes.conversion_transitions(indexed, 1)[0]
     assert times[0] == pytest.approx(10e-12, abs=1e-15)
     assert times[30] == pytest.approx(1210e-12, abs=1e-15)
 
@@ -77,15 +78,23 @@ def test_conversion_transitions_use_each_conversion_edges():
 
 
 def test_missing_probe_fails():
-    scalars = {"start": 0.0, "stop": 0.0}
-    indexed = {"tap": {k: 1e-9 for k in range(1, 31)}, "clock": {k: 1e-9 for k in range(1, 32)}}
+    indexed = {
+        "on": {0: 0.0},
+        "off": {0: 0.0},
+        "tap": {(0, k): 1e-9 for k in range(1, 31)},
+        "clock": {(0, k): 1e-9 for k in range(1, 32)},
+    }
     with pytest.raises(MeasurementError):
-        probes.transition_times(scalars, indexed)
+        probes.conversion_transitions(indexed, 1)
+    indexed["tap"][(0, 31)] = 1e-9
+    del indexed["on"][0]
+    with pytest.raises(MeasurementError):
+        probes.conversion_transitions(indexed, 1)
 
 
 def test_garbled_probe_line_fails():
     with pytest.raises(MeasurementError):
-        probes.read_probes(CASES / "garbled_probe.log")
+        probes.read_probes(CASES / "garbled_probe.txt")
 
 
 def test_short_bit_table_fails():
@@ -102,8 +111,10 @@ def run_post(folder):
     )
 
 
-def test_post_script_on_ideal_case():
-    result = run_post(CASES / "sweep_ideal")
+def test_post_script_on_ideal_case(tmp_path):
+    made = subprocess.run([sys.executable, str(CASES / "make_sweep_case.py"), str(tmp_path)], capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["lsb_ps"]) == pytest.approx(40.0, abs=0.01)

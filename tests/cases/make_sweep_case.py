@@ -1,18 +1,19 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/sweep_ideal: an ideal 40 ps converter seen through the sweep's probes."""
+"""Writes an ideal 40 ps converter, seen through the sweep's probes, into the folder given
+as its one argument: run.log with the probe lines and q_bits.txt with the sampled q bits."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent / "sweep_ideal"
 LSB = 40e-12
 START = 50e-9
 DELAY = 30e-12
 
 
-def main():
-    HERE.mkdir(exist_ok=True)
+def main(folder):
+    folder.mkdir(parents=True, exist_ok=True)
     # 7 ps off the 20 ps grid of the stop steps, so no step ties with a transition
     transitions = LSB * np.arange(1, 32) + 7e-12
     clocks = np.full(31, 120e-12) + 1e-12 * (np.arange(31) % 3)
@@ -26,7 +27,7 @@ def main():
         # the SAFFs sample DELAY after their clock pins, which the probes do not see
         lines += [f"probe tap {j} {k} {on + transitions[k - 1] + DELAY + clocks[k - 1]:.6e}" for k in range(1, 32)]
         lines += [f"probe clock {j} {k} {off + clocks[k - 1]:.6e}" for k in range(1, 32)]
-    (HERE / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
 
     rows = ["time " + " ".join(f"q{k}" for k in range(31))]
     for time in np.arange(55e-9, 380e-9, 2e-9):
@@ -34,8 +35,10 @@ def main():
         code = int(np.sum(transitions < skews[j])) if 0 <= j < 32 else 0
         bits = [1.2 if k < code else 0.0 for k in range(31)]
         rows.append(f"{time:.6e} " + " ".join(f"{bit:.3f}" for bit in bits))
-    (HERE / "q_bits.txt").write_text("\n".join(rows) + "\n")
+    (folder / "q_bits.txt").write_text("\n".join(rows) + "\n")
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_sweep_case.py FOLDER")
+    main(Path(sys.argv[1]))
