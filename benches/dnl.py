@@ -1,7 +1,16 @@
 #!/usr/bin/env python3
 """DNL of one mismatch draw: transitions probed on the macro, SAFF offsets from a staircase.
 
-Both circuits sit in one ngspice run, so they share the sample's mismatch draw.
+Two short ngspice runs a sample, both on the sample's seed:
+- transitions.sp: the macro in reset with its class forced, one start edge and, after the
+  edge has left tap 31, one stop edge. Each tap buffer's true/complement crossing, its
+  differential slope there, and each SAFF's stop-tree clock arrival are probed.
+- offsets.sp: 31 separate SAFFs, clocked once a step on a rising differential staircase
+  around mid-supply; q is sampled late in each step.
+
+The offsets come from separate SAFFs because the macro's own SAFFs cannot be put on a
+staircase without disturbing the taps. Their devices are drawn independently of the macro's
+in either case, so the sample's DNL has the same statistics as one die's.
 """
 
 import os
@@ -17,9 +26,14 @@ sys.path.insert(0, str(ROOT))
 from tdcmeas import linearity, offsets, probes  # noqa: E402
 
 TAPS = probes.TAPS
-PERIOD = 0.5e-9
+# a step a clock period; at slow a SAFF with its inputs static at mid-supply needs more than
+# 0.5 ns of clock high to decide 42 mV, so each step gets about 1 ns
+PERIOD = 2e-9
 FIRST_EDGE = 1e-9
-LEVELS = np.arange(-45e-3, 45e-3 + 1e-6, 3e-3)
+# 5 mV is 0.15 ps on a tap's 35 mV/ps; the window is off-centre because a SAFF whose last
+# decision was 0 needs about 15 mV more to decide 1 (slow, no mismatch)
+LEVELS = np.arange(-45e-3, 75e-3 + 1e-6, 5e-3)
+SAMPLE_AT = 0.9  # q read 0.9 period after each rising clock edge
 SLOPE_SPAN = 2e-12
 LIMIT_LSB = 0.6
 PARENTS = ["tdc_core", "tdc_delay_line", "tdc_saff_array", "tdc_det_line"]
@@ -37,10 +51,9 @@ def staircase(sign):
     return " ".join(f"{time:.4e} {value:.5f}" for time, value in points)
 
 
-def deck(header, netlist, ovr1, ovr0):
-    stop_end = FIRST_EDGE + (len(LEVELS) + 1) * PERIOD
+def transitions_deck(header, netlist, ovr1, ovr0):
     lines = [
-        "anktdc dnl sample",
+        "anktdc dnl sample, transitions of the macro",
         f".include {header}",
         f".include {netlist}",
         *[f".include {ROOT / 'cells' / (name + '.spice')}" for name in PARENTS],
@@ -52,7 +65,7 @@ def deck(header, netlist, ovr1, ovr0):
         "* The stop comes after the start edge has left tap 31 at every corner; the probes time",
         "* each tap and each SAFF clock on their own, so the code itself is not used.",
         "Vstart start_src 0 pwl(0 0 0.3n 0 0.35n {vdd})",
-        "Vstop stop_src 0 pwl(0 0 2.6n 0 2.65n {vdd})",
+        "Vstop stop_src 0 pwl(0 0 2.35n 0 2.4n {vdd})",
         "Xdrv_start start_pin start_src vddd 0 sg13g2_buf_4",
         "Xdrv_stop stop_pin stop_src vddd 0 sg13g2_buf_4",
         f"Vovr1 ovr1 0 {{{ovr1} * vdd}}",
@@ -61,19 +74,12 @@ def deck(header, netlist, ovr1, ovr0):
         "+ " + " ".join(f"q{k}" for k in range(TAPS)),
         "+ cls1 cls0 stop_out vdd 0 tdc_core",
         "",
-        "* offset staircase on 31 separate SAFFs of the same draw, clocked while the conversion runs",
-        f"Vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE - 50e-12:.4e} 50p 50p {PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})",
-        "Xdrv_clk clk_off clk_src vddd 0 sg13g2_buf_4",
-        f"Vplus plus half pwl({staircase(+1)})",
-        f"Vminus minus half pwl({staircase(-1)})",
-        *[f"Xoffset{k} clk_off plus minus qo{k} qob{k} vdd 0 tdc_saff" for k in range(1, TAPS + 1)],
-        "",
         ".option method=trap reltol=1e-3 trtol=1",
-        f".tran 0.5n {stop_end:.4e}",
+        ".tran 10p 3.1n",
         ".control",
         "set num_threads=1",
-        "save start_pin stop_pin clk_off half "
-        + " ".join(f"xcore.t{k} xcore.c{k} qo{k}" for k in range(1, TAPS + 1))
+        "save start_pin stop_pin half "
+        + " ".join(f"xcore.t{k} xcore.c{k}" for k in range(1, TAPS + 1))
         + " " + " ".join(f"xcore.ck{k}" for k in range(8)),
         "run",
         "let mid = v(half)[0]",
@@ -81,8 +87,6 @@ def deck(header, netlist, ovr1, ovr0):
         "meas tran t_stop when v(stop_pin)=$&mid rise=1",
         'echo "probe on 0 $&t_start"',
         'echo "probe off 0 $&t_stop"',
-        f"meas tran t_edge when v(clk_off)=$&mid rise=1 from={FIRST_EDGE - PERIOD / 2:.4e}",
-        'echo "probe edge $&t_edge"',
         "let k = 1",
         f"while k < {TAPS + 1}",
         "  let difference = v(xcore.t$&k) - v(xcore.c$&k)",
@@ -94,11 +98,9 @@ def deck(header, netlist, ovr1, ovr0):
         f"  let slope = abs(v_after - v_before) / {SLOPE_SPAN:.3e}",
         "  let leaf = floor((k - 1) / 4)",
         "  meas tran t_clock when v(xcore.ck$&leaf)=$&mid rise=1 from=$&t_stop",
-        f"  meas tran t_flip when v(qo$&k)=$&mid rise=1 from={FIRST_EDGE - 0.2e-9:.4e}",
         '  echo "probe tap 0 $&k $&t_tap"',
         '  echo "probe slope $&k $&slope"',
         '  echo "probe clock 0 $&k $&t_clock"',
-        '  echo "probe flip $&k $&t_flip"',
         "  let k = k + 1",
         "end",
         ".endc",
@@ -107,26 +109,74 @@ def deck(header, netlist, ovr1, ovr0):
     return "\n".join(lines) + "\n"
 
 
+def offsets_deck(header, netlist):
+    end = FIRST_EDGE + len(LEVELS) * PERIOD
+    lines = [
+        "anktdc dnl sample, SAFF offsets on a staircase",
+        f".include {header}",
+        f".include {netlist}",
+        "Vdd vdd 0 {vdd}",
+        "Vddd vddd 0 {vdd}",
+        "Bhalf half 0 V={vdd/2}",
+        "",
+        "* 31 SAFFs on one clock, each step's level set while the clock is low. The clock is a",
+        "* source with 40 ps edges: one kit buffer on all 31 SAFFs rose over about 400 ps at",
+        "* slow, peaked near 0.9 V and fired none of them.",
+        f"Vclk clk_off 0 pulse(0 {{vdd}} {FIRST_EDGE - 20e-12:.4e} 40p 40p {PERIOD / 2 - 40e-12:.4e} {PERIOD:.4e})",
+        f"Vplus plus half pwl({staircase(+1)})",
+        f"Vminus minus half pwl({staircase(-1)})",
+        *[f"Xoffset{k} clk_off plus minus qo{k} qob{k} vdd 0 tdc_saff" for k in range(1, TAPS + 1)],
+        "",
+        ".option method=trap reltol=1e-3 trtol=1",
+        f".tran 10p {end:.4e}",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(f"qo{k}" for k in range(1, TAPS + 1)),
+        "run",
+        "let k = 1",
+        f"while k < {TAPS + 1}",
+        "  let i = 0",
+        f"  while i < {len(LEVELS)}",
+        f"    let at = {FIRST_EDGE:.4e} + (i + {SAMPLE_AT}) * {PERIOD:.4e}",
+        "    meas tran q_at find v(qo$&k) at=$&at",
+        '    echo "probe q $&k $&i $&q_at"',
+        "    let i = i + 1",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    """Run one deck in the sample's folder; any ngspice failure ends the sample."""
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode:
+        sys.exit(f"ngspice failed with {result.returncode}; see {log}")
+    for line in log.read_text(errors="replace").splitlines():
+        if line.lower().startswith("error"):
+            sys.exit(f"ngspice reported: {line}; see {log}")
+    return probes.read_probes(log)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     ovr1, ovr0 = CLASS_CODE[os.environ["SIGNOFF_EXPECTED_CLASS"]]
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ovr1, ovr0)
-    (folder / "dnl.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "dnl.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode:
-        sys.exit(f"ngspice failed with {result.returncode}; see {folder / 'run.log'}")
-    for line in (folder / "run.log").read_text(errors="replace").splitlines():
-        if line.lower().startswith("error"):
-            sys.exit(f"ngspice reported: {line}")
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
-    scalars, indexed = probes.read_probes(folder / "run.log")
+    _, indexed = simulate(folder, "transitions", transitions_deck(header, netlist, ovr1, ovr0))
     transitions = probes.conversion_transitions(indexed, 1)[0]
     slopes = probes.series(indexed, "slope", range(1, TAPS + 1))
-    flips = probes.series(indexed, "flip", range(1, TAPS + 1))
-    if "edge" not in scalars:
-        sys.exit("probe edge missing from run.log")
-    thresholds = offsets.staircase_thresholds(flips, scalars["edge"], PERIOD, LEVELS)
+
+    _, indexed = simulate(folder, "offsets", offsets_deck(header, netlist))
+    q_levels = [probes.series(indexed, "q", [(k, i) for i in range(len(LEVELS))]) for k in range(1, TAPS + 1)]
+    thresholds = offsets.staircase_thresholds(q_levels, LEVELS, vdd)
     worst = offsets.worst_dnl(transitions, thresholds, slopes)
 
     print(f"lsb_ps = {linearity.lsb(transitions) * 1e12:.3f}")

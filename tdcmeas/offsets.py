@@ -45,21 +45,18 @@ def worst_dnl(crossings, voltage_offsets, slopes):
     return abs(worst(dnl_with_offsets(crossings, voltage_offsets, slopes)))
 
 
-def staircase_thresholds(flip_times, first_edge, period, levels):
-    """Thresholds of SAFFs clocked once a period on a rising staircase, from their first 1.
+def staircase_thresholds(q_levels, levels, high):
+    """Thresholds of SAFFs clocked once a step on a rising staircase.
 
-    The level of clock edge i (0-based, edge i at first_edge + i * period) is levels[i], and q
-    rises within the period after the edge that first decides 1.
+    q_levels holds one row a SAFF of its q voltage sampled late in each step, after the
+    decision at that step's level; a q above high / 2 is a 1. A q between 20 % and 80 %
+    of high is no decision and fails.
     """
+    table = np.asarray(q_levels, dtype=float)
     steps = np.asarray(levels, dtype=float)
-    times = np.asarray(flip_times, dtype=float)
-    if period <= 0 or not np.all(np.isfinite(times)):
-        raise MeasurementError("flip times or clock period garbled")
-    thresholds = []
-    for time in times:
-        edge = int(np.floor((time - first_edge) / period + 1e-3))
-        if edge < 0 or edge >= steps.size:
-            raise MeasurementError("a SAFF flipped outside the staircase")
-        decisions = np.r_[np.zeros(edge, dtype=int), np.ones(steps.size - edge, dtype=int)]
-        thresholds.append(flip_threshold(steps, decisions))
-    return np.array(thresholds)
+    if high <= 0 or table.ndim != 2 or table.shape[1] != steps.size or not np.all(np.isfinite(table)):
+        raise MeasurementError("sampled q levels garbled or not one a step")
+    ratio = table / high
+    if np.any((ratio > 0.2) & (ratio < 0.8)):
+        raise MeasurementError("a SAFF q is between levels at a sample")
+    return np.array([flip_threshold(steps, (row > 0.5).astype(int)) for row in ratio])

@@ -58,24 +58,32 @@ def test_nonpositive_slope_fails():
 STAIR = np.arange(-45e-3, 46e-3, 3e-3)
 
 
-def test_staircase_thresholds_from_flip_times():
-    # flips 0.3 ns after edges 5 and 20 of a 0.5 ns staircase starting at 1 ns
-    times = [1e-9 + 5 * 0.5e-9 + 0.3e-9, 1e-9 + 20 * 0.5e-9 + 0.3e-9]
-    found = offsets.staircase_thresholds(times, 1e-9, 0.5e-9, STAIR)
-    assert found[0] == pytest.approx(0.5 * (STAIR[4] + STAIR[5]))
-    assert found[1] == pytest.approx(0.5 * (STAIR[19] + STAIR[20]))
-    # later flip, higher threshold, in either order
-    reversed_found = offsets.staircase_thresholds(times[::-1], 1e-9, 0.5e-9, STAIR)
-    assert reversed_found[0] > reversed_found[1]
+def q_rows(thresholds, high=1.08):
+    return [[high if level > threshold else 0.0 for level in STAIR] for threshold in thresholds]
 
 
-def test_staircase_flip_on_first_or_after_last_edge_fails():
+def test_staircase_thresholds_from_sampled_q():
+    found = offsets.staircase_thresholds(q_rows([-31e-3, 16e-3]), STAIR, 1.08)
+    assert found[0] == pytest.approx(-31.5e-3, abs=1.6e-3)
+    assert found[1] == pytest.approx(16.5e-3, abs=1.6e-3)
+    # unequal thresholds in the other order keep their rows
+    found = offsets.staircase_thresholds(q_rows([16e-3, -31e-3]), STAIR, 1.08)
+    assert found[0] > found[1]
+
+
+def test_staircase_never_or_always_one_fails():
     with pytest.raises(MeasurementError):
-        offsets.staircase_thresholds([1.3e-9], 1e-9, 0.5e-9, STAIR)
+        offsets.staircase_thresholds(q_rows([60e-3]), STAIR, 1.08)
     with pytest.raises(MeasurementError):
-        offsets.staircase_thresholds([1e-9 + STAIR.size * 0.5e-9 + 0.3e-9], 1e-9, 0.5e-9, STAIR)
+        offsets.staircase_thresholds(q_rows([-60e-3]), STAIR, 1.08)
 
 
-def test_staircase_garbled_time_fails():
+def test_staircase_garbled_samples_fail():
+    rows = q_rows([0.0])
+    rows[0][3] = 0.5
     with pytest.raises(MeasurementError):
-        offsets.staircase_thresholds([float("nan")], 1e-9, 0.5e-9, STAIR)
+        offsets.staircase_thresholds(rows, STAIR, 1.08)
+    with pytest.raises(MeasurementError):
+        offsets.staircase_thresholds([row[:-1] for row in q_rows([0.0])], STAIR, 1.08)
+    with pytest.raises(MeasurementError):
+        offsets.staircase_thresholds([[float("nan")] * STAIR.size], STAIR, 1.08)
