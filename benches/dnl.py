@@ -27,12 +27,12 @@ from tdcmeas import linearity, offsets, probes  # noqa: E402
 
 TAPS = probes.TAPS
 # a step a clock period; at slow a SAFF with its inputs static at mid-supply needs more than
-# 0.5 ns of clock high to decide 42 mV, so each step gets about 1 ns
-PERIOD = 2e-9
+# 0.5 ns of clock high to decide 42 mV, so each step gets about 0.7 ns
+PERIOD = 1.5e-9
 FIRST_EDGE = 1e-9
-# 5 mV is 0.15 ps on a tap's 35 mV/ps; the window is off-centre because a SAFF whose last
-# decision was 0 needs about 15 mV more to decide 1 (slow, no mismatch)
-LEVELS = np.arange(-45e-3, 75e-3 + 1e-6, 5e-3)
+# 10 mV is 0.3 ps on a tap's 35 mV/ps. The window is wide and off-centre: at slow the SAFF's
+# input offset had a sigma of 17 mV about a mean of +13 mV (1213 SAFFs of 40 mismatch samples)
+LEVELS = np.arange(-85e-3, 115e-3 + 1e-6, 10e-3)
 SAMPLE_AT = 0.9  # q read 0.9 period after each rising clock edge
 SLOPE_SPAN = 2e-12
 LIMIT_LSB = 0.6
@@ -51,16 +51,23 @@ def staircase(sign):
     return " ".join(f"{time:.4e} {value:.5f}" for time, value in points)
 
 
-def transitions_deck(header, netlist, ovr1, ovr0):
-    lines = [
-        "anktdc dnl sample, transitions of the macro",
+def preamble(title, header, netlist, parents=()):
+    """Title, the sample's models and cells, the supplies and the mid-supply reference."""
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
-        *[f".include {ROOT / 'cells' / (name + '.spice')}" for name in PARENTS],
+        *[f".include {ROOT / 'cells' / (name + '.spice')}" for name in parents],
         "Vdd vdd 0 {vdd}",
         "Vddd vddd 0 {vdd}",
         "Bhalf half 0 V={vdd/2}",
         "",
+    ]
+
+
+def transitions_deck(header, netlist, ovr1, ovr0):
+    lines = [
+        *preamble("anktdc dnl sample, transitions of the macro", header, netlist, PARENTS),
         "* macro held in reset with its class forced, one conversion",
         "* The stop comes after the start edge has left tap 31 at every corner; the probes time",
         "* each tap and each SAFF clock on their own, so the code itself is not used.",
@@ -75,7 +82,7 @@ def transitions_deck(header, netlist, ovr1, ovr0):
         "+ cls1 cls0 stop_out vdd 0 tdc_core",
         "",
         ".option method=trap reltol=1e-3 trtol=1",
-        ".tran 10p 3.1n",
+        ".tran 10p 3.0n",
         ".control",
         "set num_threads=1",
         "save start_pin stop_pin half "
@@ -112,13 +119,7 @@ def transitions_deck(header, netlist, ovr1, ovr0):
 def offsets_deck(header, netlist):
     end = FIRST_EDGE + len(LEVELS) * PERIOD
     lines = [
-        "anktdc dnl sample, SAFF offsets on a staircase",
-        f".include {header}",
-        f".include {netlist}",
-        "Vdd vdd 0 {vdd}",
-        "Vddd vddd 0 {vdd}",
-        "Bhalf half 0 V={vdd/2}",
-        "",
+        *preamble("anktdc dnl sample, SAFF offsets on a staircase", header, netlist),
         "* 31 SAFFs on one clock, each step's level set while the clock is low. The clock is a",
         "* source with 40 ps edges: one kit buffer on all 31 SAFFs rose over about 400 ps at",
         "* slow, peaked near 0.9 V and fired none of them.",

@@ -130,7 +130,10 @@ on the shortest bench that shows it, at schematic level.
        width scaled worse. The plan's order stays, with the off-leg charge
        in the LSB budget; the corner LSBs are read on the whole circuit.
      - Design bench ``chain`` (2, 3 and 4 legs at each corner), then rows
-       ``lsb_slow``, ``lsb_fast`` and the spread goal.
+       ``lsb_slow``, ``lsb_fast`` and the spread goal. Whole-circuit sweeps
+       (schematic): 41.05, 50.04 and 40.97 ps at typical, slow and fast
+       with the detector, 41.05, 64.60 and 27.96 ps with the class forced
+       to typical, a spread ratio of 0.248 against the goal's 0.7.
    * - R2
      - A tester stop range that ends at 1.5 ns leaves the last codes of a
        good slow die empty, which reads as a DNL failure.
@@ -153,5 +156,7 @@ on the shortest bench that shows it, at schematic level.
      - high
      - Seen at fast, 105 C. An always-on NMOS (0.15 um / 0.5 um) ties the
        input-pair drains, so the low side stays driven.
-     - Design bench ``saff_hold``: stop held high 10 us after the swap at
-       105 C at every corner, no flip.
+     - Project rows ``saff_hold`` and ``saff_hold_case`` on the bench
+       ``saff_hold``: stop held high 10 us after the swap at 105 C. Run with
+       ``signoff sim signoff/anktdc.toml saff_hold`` at typical, slow and
+       fast (schematic): both SAFFs decided 0 and neither flipped.

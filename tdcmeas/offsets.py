@@ -49,14 +49,24 @@ def staircase_thresholds(q_levels, levels, high):
     """Thresholds of SAFFs clocked once a step on a rising staircase.
 
     q_levels holds one row a SAFF of its q voltage sampled late in each step, after the
-    decision at that step's level; a q above high / 2 is a 1. A q between 20 % and 80 %
-    of high is no decision and fails.
+    decision at that step's level; a q above 80 % of high is a 1, below 20 % a 0. One q in
+    between, at the step where the 0s turn to 1s, is a SAFF still deciding at its own
+    threshold, which is then taken as that step's level. Any other q in between fails.
     """
     table = np.asarray(q_levels, dtype=float)
     steps = np.asarray(levels, dtype=float)
     if high <= 0 or table.ndim != 2 or table.shape[1] != steps.size or not np.all(np.isfinite(table)):
         raise MeasurementError("sampled q levels garbled or not one a step")
-    ratio = table / high
-    if np.any((ratio > 0.2) & (ratio < 0.8)):
-        raise MeasurementError("a SAFF q is between levels at a sample")
-    return np.array([flip_threshold(steps, (row > 0.5).astype(int)) for row in ratio])
+    thresholds = []
+    for row in table / high:
+        undecided = np.flatnonzero((row > 0.2) & (row < 0.8))
+        if undecided.size == 0:
+            thresholds.append(flip_threshold(steps, (row > 0.5).astype(int)))
+            continue
+        index = int(undecided[0])
+        if undecided.size > 1 or not 0 < index < steps.size - 1:
+            raise MeasurementError("a SAFF q is between levels away from its threshold")
+        if np.any(row[:index] > 0.5) or np.any(row[index + 1:] < 0.5):
+            raise MeasurementError("a SAFF q is between levels away from its threshold")
+        thresholds.append(steps[index])
+    return np.array(thresholds)

@@ -78,9 +78,25 @@ def test_staircase_never_or_always_one_fails():
         offsets.staircase_thresholds(q_rows([-60e-3]), STAIR, 1.08)
 
 
+def test_undecided_step_at_the_threshold_is_its_level():
+    rows = q_rows([-31e-3, 16e-3])
+    # SAFF 0 still deciding at the first level above its threshold, SAFF 1 at its last 0
+    first_one = int(np.argmax(np.array(rows[0]) > 0))
+    rows[0][first_one] = 0.4
+    rows[1][int(np.argmax(np.array(rows[1]) > 0)) - 1] = 0.7
+    found = offsets.staircase_thresholds(rows, STAIR, 1.08)
+    assert found[0] == pytest.approx(STAIR[first_one])
+    assert found[1] == pytest.approx(15e-3, abs=1.6e-3)
+
+
 def test_staircase_garbled_samples_fail():
     rows = q_rows([0.0])
     rows[0][3] = 0.5
+    with pytest.raises(MeasurementError):
+        offsets.staircase_thresholds(rows, STAIR, 1.08)
+    rows = q_rows([0.0])
+    index = int(np.argmax(np.array(rows[0]) > 0))
+    rows[0][index] = rows[0][index - 1] = 0.5
     with pytest.raises(MeasurementError):
         offsets.staircase_thresholds(rows, STAIR, 1.08)
     with pytest.raises(MeasurementError):

@@ -27,23 +27,29 @@ engine and its flow are not built yet. What is open stands in `signoff/pending`.
 ## Results
 
 All figures are from the schematic (no layout exists yet), simulated in ngspice 45 with the kit's
-models. Each names its run.
+models. Each names its run; C stands for each corner in turn.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| LSB at typical | 36 ps to 44 ps | 42.04 ps | `signoff sim signoff/anktdc.toml sweep --corner typical` (schematic), first conversion probes |
-| Endpoint INL at typical | ±1.5 LSB | 0.078 LSB | same run |
-| Code span at typical | 31 codes | 31 | same run |
-| Detector class at typical | 1 | 1 | same run (`class_read`) |
-| Detector class at slow, typical, fast | 0 errors | 0, 0, 0 | `detector` bench at each corner (schematic), first-cut session |
-| Tap 24 and 29 delays at typical | none | 4.414 ns, 5.345 ns | `detector` bench, typical (schematic) |
-| Cell delay, 3 legs at typical | 36 ps to 37 ps (design target) | 36.97 ps | `make design BENCH=chain` (schematic) |
+| LSB at typical, slow, fast (detector sets the legs) | 36 ps to 44 ps at typical; 30 ps to 54 ps at each corner | 41.05, 50.04, 40.97 ps | `signoff sim signoff/anktdc.toml sweep --corner C` (schematic) |
+| LSB at typical, slow, fast, class forced to typical | none (input to the spread goal) | 41.05, 64.60, 27.96 ps | `signoff sim signoff/anktdc.toml sweep_forced --corner C` (schematic) |
+| LSB spread with the detector against forced | at most 0.7 | 0.248 | the six sweeps above: (50.04 - 40.97) / (64.60 - 27.96) |
+| Endpoint INL at typical, slow, fast | ±1.5 LSB | 0.080, 0.061, 0.054 LSB | `sweep` at each corner (schematic) |
+| Code span at typical, slow, fast | 31 codes at typical | 31, 30, 31 | `sweep` at each corner (schematic) |
+| Conversions out of order at typical, slow, fast | 0 | 0, 0, 0 | `sweep` at each corner (schematic) |
+| Class read back at typical, slow, fast | 1, 2, 0 | 1, 2, 0 | `sweep` at each corner (`class_read`, schematic) |
+| Detector class error at typical, slow, fast | 0 | 0, 0, 0 | `signoff sim signoff/anktdc.toml detector --corner C` (schematic) |
+| Detector at 1.08 V, 40 mismatch samples a corner | at most 1 class off, no invalid state | 1, 0, 1 class off at most (typical, slow, fast); no invalid state | `detector` at each corner (schematic) |
+| Supply power at typical | at most 1.0 mW | 0.471 mW | `signoff sim signoff/anktdc.toml power --corner typical` (schematic) |
+| SAFF hold, 10 µs with swapped inputs at 105 °C | 0 flips | 0 at typical, slow, fast | `signoff sim signoff/anktdc.toml saff_hold --corner C` (schematic) |
+| Cell delay, 3 legs at typical | 36 ps to 37 ps (design target) | 36.97 ps | `make design BENCH=chain` (schematic, before the final tap buffer) |
 | Stop tree leaf skew | 2 ps (design target) | 0.19, 0.36, 0.16 ps (typ, slow, fast) | `make design BENCH=stop_tree` (schematic) |
 | Rising against falling tap sampling instant | none | -0.9, -3.6, +1.9 ps (typ, slow, fast) | `make design BENCH=tap_aperture` (schematic) |
-| SAFF hold, 10 µs with swapped inputs at 105 °C | 0 flips | 0 at fast | `make design BENCH=saff_hold CORNER=fast TEMP=105` (schematic) |
-
-The sweep at slow and fast, the forced-class sweeps, power, DNL and the detector's mismatch rows
-have not yet been run to the end; they are listed in `signoff/pending`.
+DNLROW
+The slow LSB, 50.04 ps, meets the every-corner band but not the stretch band of 34 ps to 48 ps.
+With the class forced to typical, the fast and slow sweeps each had one conversion out of order;
+the forced sweep has no order row, and the figure is printed by the bench. The DNL bench forces the
+class through the override pins and builds each sample from two short runs (see `benches/dnl.py`).
 
 ## Tools
 

@@ -80,3 +80,26 @@ schematic simulations (ngspice, kit models) on the design benches under `benches
   see. Fix: the post script fits that sampling delay to the codes and prints it. The probes of the
   first conversion also read 3 % to 6 % slow against later ones (the first edge after idle), so
   every conversion is now probed on its own.
+- **The detector bench failed at every corner under sign-off.** It used the detector line, a
+  composite of `tdc_det_stage` that is not a leaf block, without including it; the design bench had
+  passed because `make design` includes every cell. Sign-off stopped on an unknown subcircuit, so
+  the detector rows failed and the planted capture-edge fault could catch nothing. Fix: the bench
+  includes the line's file. `signoff sim signoff/anktdc.toml detector --corner fast --samples 0`
+  then read class 0 (schematic), and the fault patch read class error 1 at typical.
+- **The dnl bench failed on its first run to the end.** Three causes, each fixed: the kit buffer
+  that drives its sources was not in the netlist that sign-off writes for a command bench (now
+  named in the bench's cells); one kit buffer on the clocks of 31 SAFFs rose over about 400 ps at
+  slow, peaked near 0.9 V and fired none of them (the clock is now a source with 40 ps edges); and
+  at slow a SAFF with both inputs static at mid-supply takes longer than 0.5 ns of clock high to
+  decide 42 mV (each step now lasts 1.5 ns). q is read late in each step instead of timing its
+  first rise, and the run is split in two (the macro for one conversion, the 31 offset SAFFs on
+  the staircase).
+- **22 of 40 dnl samples at slow stopped on a SAFF threshold outside the staircase.** The SAFF's
+  input offset at slow had a sigma of 17 mV about a mean of +13 mV (1213 SAFFs), against a window
+  of -45 mV to +75 mV. Fix: a window of -85 mV to +115 mV in 10 mV steps (0.3 ps on a tap's
+  35 mV/ps). In a trial of 8 samples two SAFFs were still deciding at the step of their own
+  threshold; that one step is now read as the threshold, and a q between levels anywhere else
+  still fails the sample.
+- **The dnl bench's transitions moved by up to 12 ps with a 68 ps maximum step.** Against a 10 ps
+  maximum step at trap, reltol 1e-3, trtol 1, tap 31 arrived 11.7 ps late (0.27 ps a cell) for a
+  10 % saving. The bench keeps the 10 ps step.
