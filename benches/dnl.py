@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
-"""DNL of one mismatch draw: transitions probed on the macro, SAFF offsets from a staircase.
+"""DNL of one mismatch draw: transitions probed on the macro, SAFF timing offsets from a staircase.
 
 Two short ngspice runs a sample, both on the sample's seed:
 - transitions.sp: the macro in reset with its class forced, one start edge and, after the
   edge has left tap 31, one stop edge. Each tap buffer's true/complement crossing, its
   differential slope there, and each SAFF's stop-tree clock arrival are probed.
-- offsets.sp: 31 separate SAFFs, clocked once a step on a rising differential staircase
-  around mid-supply; q is sampled late in each step.
+- offsets.sp: 31 separate SAFFs on one clock. In each step their inputs swap as a tap's do,
+  with the mean probed slope, crossing a little earlier than in the step before; q is read
+  late in each step. The step at which a SAFF turns to 1 is how far ahead of the common
+  sampling instant its input must cross: its timing offset, which moves its transition.
 
-The offsets come from separate SAFFs because the macro's own SAFFs cannot be put on a
-staircase without disturbing the taps. Their devices are drawn independently of the macro's
-in either case, so the sample's DNL has the same statistics as one die's.
+The offsets come from separate SAFFs because the macro's own SAFFs cannot be stepped without
+disturbing the taps. Their devices are drawn independently of the macro's in either case, so
+the sample's DNL has the same statistics as one die's.
 """
 
 import os
@@ -26,13 +28,16 @@ sys.path.insert(0, str(ROOT))
 from tdcmeas import linearity, offsets, probes  # noqa: E402
 
 TAPS = probes.TAPS
-# a step a clock period; at slow a SAFF with its inputs static at mid-supply needs more than
-# 0.5 ns of clock high to decide 42 mV, so each step gets about 0.7 ns
-PERIOD = 1.5e-9
+PERIOD = 0.7e-9  # a step a clock period; the SAFF decides within its 330 ps of clock high
 FIRST_EDGE = 1e-9
-# 10 mV is 0.3 ps on a tap's 35 mV/ps. The window is wide and off-centre: at slow the SAFF's
-# input offset had a sigma of 17 mV about a mean of +13 mV (1213 SAFFs of 40 mismatch samples)
-LEVELS = np.arange(-85e-3, 115e-3 + 1e-6, 10e-3)
+# Time from the clock's mid-point to the input crossing at which a SAFF of this bench turns
+# over, at slow with no mismatch: 46.5 ps (this bench's offsets deck in 5 ps steps, schematic).
+# The staircase is centred on it. The dnl row runs at slow alone; no other corner is centred.
+SAMPLING_DELAY = {"slow": 46.5e-12}
+# How far ahead of that instant the inputs cross: 1 ps a step (0.02 LSB) within 15 ps, coarser
+# beyond. A static staircase at mid-supply was tried first: at slow some SAFFs did not decide
+# within a clock phase, and about one SAFF a sample read the same from -85 mV to +115 mV.
+LEADS = np.r_[-40e-12, -30e-12, -20e-12, np.arange(-15e-12, 15e-12 + 1e-15, 1e-12), 20e-12, 30e-12, 40e-12]
 SAMPLE_AT = 0.9  # q read 0.9 period after each rising clock edge
 SLOPE_SPAN = 2e-12
 LIMIT_LSB = 0.6
@@ -40,15 +45,17 @@ PARENTS = ["tdc_core", "tdc_delay_line", "tdc_saff_array", "tdc_det_line"]
 CLASS_CODE = {"0": (0, 0), "1": (1, 0), "2": (1, 1)}
 
 
-def staircase(sign):
-    """PWL of half the differential level, stepping while the clock is low."""
-    points = [(0.0, sign * LEVELS[0] / 2)]
-    for index, level in enumerate(LEVELS):
-        change = FIRST_EDGE + (index - 0.5) * PERIOD
-        if index:
-            points.append((change, sign * LEVELS[index - 1] / 2))
-            points.append((change + 20e-12, sign * level / 2))
-    return " ".join(f"{time:.4e} {value:.5f}" for time, value in points)
+def input_swaps(ramp, delay, rising):
+    """PWL of one SAFF input: in step i it swaps across ramp seconds, crossing mid-supply at
+    delay - LEADS[i] after the clock edge, and swaps back while the clock is low."""
+    low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    points = [(0.0, low)]
+    for index, lead in enumerate(LEADS):
+        edge = FIRST_EDGE + index * PERIOD
+        cross = edge + delay - lead
+        back = edge + 0.6 * PERIOD
+        points += [(cross - ramp / 2, low), (cross + ramp / 2, high), (back, high), (back + 100e-12, low)]
+    return " ".join(f"{time:.5e} {value}" for time, value in points)
 
 
 def preamble(title, header, netlist, parents=()):
@@ -71,8 +78,8 @@ def transitions_deck(header, netlist, ovr1, ovr0):
         "* macro held in reset with its class forced, one conversion",
         "* The stop comes after the start edge has left tap 31 at every corner; the probes time",
         "* each tap and each SAFF clock on their own, so the code itself is not used.",
-        "Vstart start_src 0 pwl(0 0 0.3n 0 0.35n {vdd})",
-        "Vstop stop_src 0 pwl(0 0 2.35n 0 2.4n {vdd})",
+        "Vstart start_src 0 pwl(0 0 0.1n 0 0.15n {vdd})",
+        "Vstop stop_src 0 pwl(0 0 2.15n 0 2.2n {vdd})",
         "Xdrv_start start_pin start_src vddd 0 sg13g2_buf_4",
         "Xdrv_stop stop_pin stop_src vddd 0 sg13g2_buf_4",
         f"Vovr1 ovr1 0 {{{ovr1} * vdd}}",
@@ -82,7 +89,7 @@ def transitions_deck(header, netlist, ovr1, ovr0):
         "+ cls1 cls0 stop_out vdd 0 tdc_core",
         "",
         ".option method=trap reltol=1e-3 trtol=1",
-        ".tran 10p 3.0n",
+        ".tran 10p 2.8n",
         ".control",
         "set num_threads=1",
         "save start_pin stop_pin half "
@@ -116,16 +123,15 @@ def transitions_deck(header, netlist, ovr1, ovr0):
     return "\n".join(lines) + "\n"
 
 
-def offsets_deck(header, netlist):
-    end = FIRST_EDGE + len(LEVELS) * PERIOD
+def offsets_deck(header, netlist, ramp, delay):
+    end = FIRST_EDGE + len(LEADS) * PERIOD
     lines = [
-        *preamble("anktdc dnl sample, SAFF offsets on a staircase", header, netlist),
-        "* 31 SAFFs on one clock, each step's level set while the clock is low. The clock is a",
-        "* source with 40 ps edges: one kit buffer on all 31 SAFFs rose over about 400 ps at",
-        "* slow, peaked near 0.9 V and fired none of them.",
+        *preamble("anktdc dnl sample, SAFF timing offsets on a staircase", header, netlist),
+        "* 31 SAFFs on one clock, a source with 40 ps edges whose mid-point is the step's edge:",
+        "* one kit buffer on all 31 SAFFs rose over about 400 ps at slow and fired none of them.",
         f"Vclk clk_off 0 pulse(0 {{vdd}} {FIRST_EDGE - 20e-12:.4e} 40p 40p {PERIOD / 2 - 40e-12:.4e} {PERIOD:.4e})",
-        f"Vplus plus half pwl({staircase(+1)})",
-        f"Vminus minus half pwl({staircase(-1)})",
+        f"Vplus plus 0 pwl({input_swaps(ramp, delay, True)})",
+        f"Vminus minus 0 pwl({input_swaps(ramp, delay, False)})",
         *[f"Xoffset{k} clk_off plus minus qo{k} qob{k} vdd 0 tdc_saff" for k in range(1, TAPS + 1)],
         "",
         ".option method=trap reltol=1e-3 trtol=1",
@@ -137,7 +143,7 @@ def offsets_deck(header, netlist):
         "let k = 1",
         f"while k < {TAPS + 1}",
         "  let i = 0",
-        f"  while i < {len(LEVELS)}",
+        f"  while i < {len(LEADS)}",
         f"    let at = {FIRST_EDGE:.4e} + (i + {SAMPLE_AT}) * {PERIOD:.4e}",
         "    meas tran q_at find v(qo$&k) at=$&at",
         '    echo "probe q $&k $&i $&q_at"',
@@ -175,14 +181,21 @@ def main():
     transitions = probes.conversion_transitions(indexed, 1)[0]
     slopes = probes.series(indexed, "slope", range(1, TAPS + 1))
 
-    _, indexed = simulate(folder, "offsets", offsets_deck(header, netlist))
-    q_levels = [probes.series(indexed, "q", [(k, i) for i in range(len(LEVELS))]) for k in range(1, TAPS + 1)]
-    thresholds = offsets.staircase_thresholds(q_levels, LEVELS, vdd)
-    worst = offsets.worst_dnl(transitions, thresholds, slopes)
+    # both inputs swap across the full supply, so the differential slope is 2 vdd / ramp
+    ramp = 2 * vdd / float(np.mean(slopes))
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner not in SAMPLING_DELAY:
+        sys.exit(f"the dnl bench's staircase is centred for {sorted(SAMPLING_DELAY)} only, not {corner}")
+    delay = SAMPLING_DELAY[corner]
+    _, indexed = simulate(folder, "offsets", offsets_deck(header, netlist, ramp, delay))
+    q_levels = [probes.series(indexed, "q", [(k, i) for i in range(len(LEADS))]) for k in range(1, TAPS + 1)]
+    leads = offsets.staircase_thresholds(q_levels, LEADS, vdd)
+    worst = offsets.worst_dnl(transitions, leads)
 
     print(f"lsb_ps = {linearity.lsb(transitions) * 1e12:.3f}")
-    print(f"offset_sigma_mv = {np.std(thresholds) * 1e3:.3f}")
-    print(f"offset_sigma_ps = {np.std(thresholds / slopes) * 1e12:.4f}")
+    print(f"input_ramp_ps = {ramp * 1e12:.2f}")
+    print(f"offset_mean_ps = {np.mean(leads) * 1e12:.3f}")
+    print(f"offset_sigma_ps = {np.std(leads) * 1e12:.3f}")
     print(f"dnl_worst_lsb = {worst:.4f}")
     print(f"pass = {int(worst <= LIMIT_LSB)}")
 

@@ -1,4 +1,4 @@
-"""SAFF offsets from a differential staircase, and DNL with them."""
+"""SAFF thresholds from a staircase of decisions, and DNL with them."""
 
 import numpy as np
 
@@ -26,27 +26,27 @@ def flip_threshold(levels, decisions):
     return 0.5 * (steps[zeros - 1] + steps[zeros])
 
 
-def dnl_with_offsets(crossings, voltage_offsets, slopes):
-    """DNL of codes 1 to 30 from transition times, SAFF input offsets and input slopes.
+def dnl_with_leads(crossings, leads):
+    """DNL of codes 1 to 30 from transition times and SAFF timing thresholds.
 
-    A SAFF with offset v turns over v / slope after its inputs cross.
+    leads[k] is how far ahead of the SAFFs' common sampling instant its input must cross to
+    read 1. A SAFF that needs its input earlier turns over later in stop-minus-start skew, so
+    transition k moves by +leads[k]; the common instant shifts every transition alike.
     """
     times = np.asarray(crossings, dtype=float)
-    offsets = np.asarray(voltage_offsets, dtype=float)
-    rates = np.asarray(slopes, dtype=float)
-    if not times.size == offsets.size == rates.size:
-        raise MeasurementError("crossings, offsets and slopes differ in length")
-    if not np.all(rates > 0):
-        raise MeasurementError("input slopes must be positive")
-    return dnl(times + offsets / rates)
+    ahead = np.asarray(leads, dtype=float)
+    if times.size != ahead.size or not np.all(np.isfinite(ahead)):
+        raise MeasurementError("crossings and leads differ in length or are garbled")
+    return dnl(times + ahead)
 
 
-def worst_dnl(crossings, voltage_offsets, slopes):
-    return abs(worst(dnl_with_offsets(crossings, voltage_offsets, slopes)))
+def worst_dnl(crossings, leads):
+    return abs(worst(dnl_with_leads(crossings, leads)))
 
 
 def staircase_thresholds(q_levels, levels, high):
-    """Thresholds of SAFFs clocked once a step on a rising staircase.
+    """Thresholds of SAFFs clocked once a step on a staircase of rising levels (a voltage, or
+    how early the input crosses).
 
     q_levels holds one row a SAFF of its q voltage sampled late in each step, after the
     decision at that step's level; a q above 80 % of high is a 1, below 20 % a 0. One q in

@@ -36,23 +36,25 @@ def test_garbled_staircase_fails():
         offsets.flip_threshold(LEVELS, decisions_for(0.0)[:-1])
 
 
-def test_offset_moves_one_transition():
+def test_lead_moves_one_transition():
     crossings = 40e-12 * np.arange(1, 32)
-    slopes = np.full(31, 20e-3 / 1e-12)
-    voltage = np.zeros(31)
-    assert offsets.worst_dnl(crossings, voltage, slopes) == pytest.approx(0.0, abs=1e-9)
-    # 160 mV at 20 mV/ps delays transition 11 by 8 ps: code 10 grows, code 11 shrinks
-    voltage[10] = 160e-3
-    values = offsets.dnl_with_offsets(crossings, voltage, slopes)
+    leads = np.full(31, 3e-12)
+    # a lead common to every SAFF moves nothing
+    assert offsets.worst_dnl(crossings, leads) == pytest.approx(0.0, abs=1e-9)
+    # SAFF 11 needs its input 8 ps earlier: transition 11 comes 8 ps later, code 10 grows
+    leads[10] += 8e-12
+    values = offsets.dnl_with_leads(crossings, leads)
     assert values[9] == pytest.approx(0.2, abs=1e-9)
     assert values[10] == pytest.approx(-0.2, abs=1e-9)
-    voltage[10] = -160e-3
-    assert offsets.dnl_with_offsets(crossings, voltage, slopes)[9] == pytest.approx(-0.2, abs=1e-9)
+    leads[10] -= 16e-12
+    assert offsets.dnl_with_leads(crossings, leads)[9] == pytest.approx(-0.2, abs=1e-9)
 
 
-def test_nonpositive_slope_fails():
+def test_garbled_leads_fail():
     with pytest.raises(MeasurementError):
-        offsets.worst_dnl(40e-12 * np.arange(1, 32), np.zeros(31), np.zeros(31))
+        offsets.worst_dnl(40e-12 * np.arange(1, 32), np.zeros(30))
+    with pytest.raises(MeasurementError):
+        offsets.worst_dnl(40e-12 * np.arange(1, 32), np.full(31, np.nan))
 
 
 STAIR = np.arange(-45e-3, 46e-3, 3e-3)

@@ -45,7 +45,7 @@ models. Each names its run; C stands for each corner in turn.
 | Cell delay, 3 legs at typical | 36 ps to 37 ps (design target) | 36.97 ps | `make design BENCH=chain` (schematic, before the final tap buffer) |
 | Stop tree leaf skew | 2 ps (design target) | 0.19, 0.36, 0.16 ps (typ, slow, fast) | `make design BENCH=stop_tree` (schematic) |
 | Rising against falling tap sampling instant | none | -0.9, -3.6, +1.9 ps (typ, slow, fast) | `make design BENCH=tap_aperture` (schematic) |
-DNLROW
+| DNL yield at slow, 40 mismatch samples | at least 0.95 with worst \|DNL\| at most 0.6 LSB | 1.0 (40 of 40), worst \|DNL\| 0.096 to 0.255 LSB | `signoff sim signoff/anktdc.toml dnl --corner slow` (schematic) |
 The slow LSB, 50.04 ps, meets the every-corner band but not the stretch band of 34 ps to 48 ps.
 With the class forced to typical, the fast and slow sweeps each had one conversion out of order;
 the forced sweep has no order row, and the figure is printed by the bench. The DNL bench forces the

@@ -86,20 +86,23 @@ schematic simulations (ngspice, kit models) on the design benches under `benches
   the detector rows failed and the planted capture-edge fault could catch nothing. Fix: the bench
   includes the line's file. `signoff sim signoff/anktdc.toml detector --corner fast --samples 0`
   then read class 0 (schematic), and the fault patch read class error 1 at typical.
-- **The dnl bench failed on its first run to the end.** Three causes, each fixed: the kit buffer
+- **The dnl bench failed on its first run to the end.** Two causes, each fixed: the kit buffer
   that drives its sources was not in the netlist that sign-off writes for a command bench (now
-  named in the bench's cells); one kit buffer on the clocks of 31 SAFFs rose over about 400 ps at
-  slow, peaked near 0.9 V and fired none of them (the clock is now a source with 40 ps edges); and
-  at slow a SAFF with both inputs static at mid-supply takes longer than 0.5 ns of clock high to
-  decide 42 mV (each step now lasts 1.5 ns). q is read late in each step instead of timing its
-  first rise, and the run is split in two (the macro for one conversion, the 31 offset SAFFs on
-  the staircase).
-- **22 of 40 dnl samples at slow stopped on a SAFF threshold outside the staircase.** The SAFF's
-  input offset at slow had a sigma of 17 mV about a mean of +13 mV (1213 SAFFs), against a window
-  of -45 mV to +75 mV. Fix: a window of -85 mV to +115 mV in 10 mV steps (0.3 ps on a tap's
-  35 mV/ps). In a trial of 8 samples two SAFFs were still deciding at the step of their own
-  threshold; that one step is now read as the threshold, and a q between levels anywhere else
-  still fails the sample.
+  named in the bench's cells), and one kit buffer on the clocks of 31 SAFFs rose over about
+  400 ps at slow, peaked near 0.9 V and fired none of them (the clock is now a source with 40 ps
+  edges). The run is split in two, the macro for one conversion and the 31 offset SAFFs.
+- **A static offset staircase does not measure this SAFF at slow.** With both inputs held near
+  mid-supply, a SAFF at slow took longer than 0.5 ns of clock high to decide 42 mV. With 1 ns of
+  clock high, 22 of 40 mismatch samples stopped on a SAFF threshold outside -45 mV to +75 mV; the
+  input offset had a sigma of 17 mV about +13 mV (1213 SAFFs), and with the window widened to
+  -85 mV to +115 mV, 9 of 40 still stopped, on about one SAFF a sample that read the same at every
+  level. In the macro a SAFF's inputs swap rail to rail at the tap's slope, so a static level is
+  not its operating point. Fix: the offset SAFFs now see their inputs swap as a tap's do, at the
+  sample's mean probed slope, crossing 1 ps earlier each step, and each SAFF's threshold is a
+  timing offset that moves its transition directly. At slow with no mismatch the SAFFs turn over
+  when the inputs cross 46.5 ps after the clock's mid-point (5 ps steps), and the staircase is
+  centred there. A SAFF still deciding at the step of its own threshold is read as that step;
+  a q between levels anywhere else fails the sample.
 - **The dnl bench's transitions moved by up to 12 ps with a 68 ps maximum step.** Against a 10 ps
   maximum step at trap, reltol 1e-3, trtol 1, tap 31 arrived 11.7 ps late (0.27 ps a cell) for a
   10 % saving. The bench keeps the 10 ps step.
