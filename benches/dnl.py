@@ -31,9 +31,9 @@ TAPS = probes.TAPS
 PERIOD = 0.7e-9  # a step a clock period; the SAFF decides within its 330 ps of clock high
 FIRST_EDGE = 1e-9
 # Time from the clock's mid-point to the input crossing at which a SAFF of this bench turns
-# over, at slow with no mismatch: 46.5 ps (this bench's offsets deck in 5 ps steps, schematic).
-# The staircase is centred on it. The dnl row runs at slow alone; no other corner is centred.
-SAMPLING_DELAY = {"slow": 46.5e-12}
+# over, with no mismatch, read from this bench's offsets deck in 5 ps steps (schematic): the
+# staircase is centred on it.
+SAMPLING_DELAY = {"typical": 34e-12, "slow": 46.5e-12, "fast": 24e-12}
 # How far ahead of that instant the inputs cross: 1 ps a step (0.02 LSB) within 15 ps, coarser
 # beyond. A static staircase at mid-supply was tried first: at slow some SAFFs did not decide
 # within a clock phase, and about one SAFF a sample read the same from -85 mV to +115 mV.

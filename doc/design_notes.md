@@ -99,9 +99,10 @@ schematic simulations (ngspice, kit models) on the design benches under `benches
   level. In the macro a SAFF's inputs swap rail to rail at the tap's slope, so a static level is
   not its operating point. Fix: the offset SAFFs now see their inputs swap as a tap's do, at the
   sample's mean probed slope, crossing 1 ps earlier each step, and each SAFF's threshold is a
-  timing offset that moves its transition directly. At slow with no mismatch the SAFFs turn over
-  when the inputs cross 46.5 ps after the clock's mid-point (5 ps steps), and the staircase is
-  centred there. A SAFF still deciding at the step of its own threshold is read as that step;
+  timing offset that moves its transition directly. With no mismatch the SAFFs turn over when the
+  inputs cross 34, 46.5 and 24 ps after the clock's mid-point at typical, slow and fast (5 ps
+  steps), and the staircase is centred there. 40 of 40 samples then passed at slow, 88 CPU s a
+  sample with eight runs sharing the cores (`signoff sim signoff/anktdc.toml dnl --corner slow`). A SAFF still deciding at the step of its own threshold is read as that step;
   a q between levels anywhere else fails the sample.
 - **The dnl bench's transitions moved by up to 12 ps with a 68 ps maximum step.** Against a 10 ps
   maximum step at trap, reltol 1e-3, trtol 1, tap 31 arrived 11.7 ps late (0.27 ps a cell) for a
