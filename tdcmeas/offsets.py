@@ -3,6 +3,7 @@
 import numpy as np
 
 from .linearity import MeasurementError, dnl, worst
+from .probes import undecided
 
 
 def flip_threshold(levels, decisions):
@@ -58,15 +59,16 @@ def staircase_thresholds(q_levels, levels, high):
     if high <= 0 or table.ndim != 2 or table.shape[1] != steps.size or not np.all(np.isfinite(table)):
         raise MeasurementError("sampled q levels garbled or not one a step")
     thresholds = []
-    for row in table / high:
-        undecided = np.flatnonzero((row > 0.2) & (row < 0.8))
-        if undecided.size == 0:
-            thresholds.append(flip_threshold(steps, (row > 0.5).astype(int)))
+    for row in table:
+        ones = row > high / 2
+        between = np.flatnonzero(undecided(row, high))
+        if between.size == 0:
+            thresholds.append(flip_threshold(steps, ones.astype(int)))
             continue
-        index = int(undecided[0])
-        if undecided.size > 1 or not 0 < index < steps.size - 1:
-            raise MeasurementError("a SAFF q is between levels away from its threshold")
-        if np.any(row[:index] > 0.5) or np.any(row[index + 1:] < 0.5):
+        index = int(between[0])
+        if between.size > 1 or not 0 < index < steps.size - 1:
+            raise MeasurementError("a SAFF q is between levels more than once or at an end of the staircase")
+        if np.any(ones[:index]) or not np.all(ones[index + 1:]):
             raise MeasurementError("a SAFF q is between levels away from its threshold")
         thresholds.append(steps[index])
     return np.array(thresholds)

@@ -50,6 +50,12 @@ def series(indexed, kind, indices):
     return values
 
 
+def undecided(volts, high):
+    """Where a logic voltage lies between 20 % and 80 % of its high level: neither 0 nor 1."""
+    level = np.asarray(volts, dtype=float) / high
+    return (level > 0.2) & (level < 0.8)
+
+
 def conversion_transitions(indexed, conversions):
     """Transition times of every conversion j: a row of T_k for k = 1..31, each taken as
     (tap_jk - start_j) - (clock_jk - stop_j) from the start and stop pin edges of conversion j."""
@@ -82,8 +88,7 @@ def read_bits(path, sample_times):
         if not time[0] <= sample <= time[-1]:
             raise MeasurementError(f"sample time {sample} outside the table")
         index = int(np.argmin(np.abs(time - sample)))
-        level = bits[index] / supply
-        if np.any((level > 0.2) & (level < 0.8)):
+        if np.any(undecided(bits[index], supply)):
             raise MeasurementError(f"a q bit is between levels at {sample}")
-        rows.append([int(value > 0.5) for value in level])
+        rows.append([int(value > supply / 2) for value in bits[index]])
     return rows

@@ -101,6 +101,14 @@ def test_staircase_garbled_samples_fail():
     rows[0][index] = rows[0][index - 1] = 0.5
     with pytest.raises(MeasurementError):
         offsets.staircase_thresholds(rows, STAIR, 1.08)
+    # undecided at the first or last step: the threshold may lie outside the staircase
+    rows = q_rows([-60e-3, 60e-3])
+    rows[0][0] = 0.5
+    with pytest.raises(MeasurementError):
+        offsets.staircase_thresholds(rows[:1], STAIR, 1.08)
+    rows[1][-1] = 0.5
+    with pytest.raises(MeasurementError):
+        offsets.staircase_thresholds(rows[1:], STAIR, 1.08)
     with pytest.raises(MeasurementError):
         offsets.staircase_thresholds([row[:-1] for row in q_rows([0.0])], STAIR, 1.08)
     with pytest.raises(MeasurementError):

@@ -107,3 +107,8 @@ schematic simulations (ngspice, kit models) on the design benches under `benches
 - **The dnl bench's transitions moved by up to 12 ps with a 68 ps maximum step.** Against a 10 ps
   maximum step at trap, reltol 1e-3, trtol 1, tap 31 arrived 11.7 ps late (0.27 ps a cell) for a
   10 % saving. The bench keeps the 10 ps step.
+- **The first clean-clone CI run of this change failed on the pending list alone.** Rows held on
+  the schematic (`lsb_*/schematic`, `dnl_yield/schematic`) and the model's stretch rows had
+  nothing failing under them: without a `layout` key a row is simply measured on the schematic,
+  and a stretch row gates nothing. Fix: the rows are gone; the `layout` and `model` keys of the
+  pending list say what they hold, and the slow stretch miss stands as `lsb_stretch_slow`.
