@@ -106,7 +106,9 @@ schematic simulations (ngspice, kit models) on the design benches under `benches
   a q between levels anywhere else fails the sample.
 - **The dnl bench's transitions moved by up to 12 ps with a 68 ps maximum step.** Against a 10 ps
   maximum step at trap, reltol 1e-3, trtol 1, tap 31 arrived 11.7 ps late (0.27 ps a cell) for a
-  10 % saving. The bench keeps the 10 ps step.
+  10 % saving (the bench's transitions deck run by hand at slow with no mismatch, schematic). The
+  bench keeps the 10 ps step. The sweep bench still runs with ngspice's default maximum step; it
+  has not been checked against a 10 ps step in this way.
 - **The first clean-clone CI run of this change failed on the pending list alone.** Rows held on
   the schematic (`lsb_*/schematic`, `dnl_yield/schematic`) and the model's stretch rows had
   nothing failing under them: without a `layout` key a row is simply measured on the schematic,
