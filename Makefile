@@ -3,6 +3,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 NGSPICE ?= ngspice
 CONFIG := signoff/anktdc.toml
+LINE_CONFIG := signoff/delay_line.toml
 
 # named corners for design benches outside signoff
 CORNER ?= typical
@@ -18,7 +19,7 @@ temp_fast := 0
 PROCESS ?= $(process_$(CORNER))
 VDD ?= $(vdd_$(CORNER))
 TEMP ?= $(temp_$(CORNER))
-DESIGN_DIR = build/design/$(BENCH)-$(CORNER)
+DESIGN_DIR = build/design/$(BENCH)-$(or $(RUN),$(CORNER))
 
 .PHONY: all setup check test signoff sweep design clean
 
@@ -28,16 +29,18 @@ all: check
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
-# the project's tests: measurements, then the whole sign-off
-check: setup
+# the project's tests: measurements, then the whole sign-off of each configuration
+check: setup layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run $(LINE_CONFIG)
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(LINE_CONFIG)
 
 # acceptance sweep at one corner (default typical)
 sweep: setup
@@ -69,3 +72,26 @@ design:
 
 clean:
 	rm -rf build
+
+# delay line layout (Magic, kit generators): build/layout/tdc_delay_line.gds, the three-unit slice
+# build/layout/tdc_delay_slice.gds, and the picture doc/layout_delay_line.png
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-slice layout-plot
+
+# Magic goes on with status 0 after a script error: the GDS is removed first and must come back
+layout layout-slice: LAYOUT_MODE = $(if $(filter layout,$@),full,slice)
+layout layout-slice: LAYOUT_GDS = build/layout/$(if $(filter layout,$@),tdc_delay_line,tdc_delay_slice).gds
+layout layout-slice:
+	mkdir -p build/layout
+	rm -f $(LAYOUT_GDS)
+	DELAY_LINE=$(LAYOUT_MODE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tdc_delay_line.tcl \
+	  < /dev/null > build/layout/$(LAYOUT_MODE).log 2>&1 || true
+	@grep '^layout:' build/layout/$(LAYOUT_MODE).log || true
+	@test -s $(LAYOUT_GDS) || { grep -iE 'error' build/layout/$(LAYOUT_MODE).log; echo "no $(LAYOUT_GDS)"; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/tdc_delay_line.gds doc/layout_delay_line.png \
+	  --width 1200 --panel all --panel 0:0.09

@@ -1,8 +1,9 @@
 * whole macro with kit drivers and flip-flop loads
 .include ../cells/tdc_core.spice
-.include ../cells/tdc_delay_line.spice
+.include ../cells/tdc_converter.spice
 .include ../cells/tdc_saff_array.spice
 .include ../cells/tdc_det_line.spice
+.include flop_input.inc
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -28,38 +29,38 @@ Xcore start_pin stop_pin clk_pin rst_pin ovr_en_pin ovr1_pin 0
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30
 + cls1 cls0 stop_out vdd 0 tdc_core
 
-* next stage: engine flip-flops
-Xload0 load0_q load0_qn vss q0 vddd vddd vss sg13g2_dfrbp_1
-Xload1 load1_q load1_qn vss q1 vddd vddd vss sg13g2_dfrbp_1
-Xload2 load2_q load2_qn vss q2 vddd vddd vss sg13g2_dfrbp_1
-Xload3 load3_q load3_qn vss q3 vddd vddd vss sg13g2_dfrbp_1
-Xload4 load4_q load4_qn vss q4 vddd vddd vss sg13g2_dfrbp_1
-Xload5 load5_q load5_qn vss q5 vddd vddd vss sg13g2_dfrbp_1
-Xload6 load6_q load6_qn vss q6 vddd vddd vss sg13g2_dfrbp_1
-Xload7 load7_q load7_qn vss q7 vddd vddd vss sg13g2_dfrbp_1
-Xload8 load8_q load8_qn vss q8 vddd vddd vss sg13g2_dfrbp_1
-Xload9 load9_q load9_qn vss q9 vddd vddd vss sg13g2_dfrbp_1
-Xload10 load10_q load10_qn vss q10 vddd vddd vss sg13g2_dfrbp_1
-Xload11 load11_q load11_qn vss q11 vddd vddd vss sg13g2_dfrbp_1
-Xload12 load12_q load12_qn vss q12 vddd vddd vss sg13g2_dfrbp_1
-Xload13 load13_q load13_qn vss q13 vddd vddd vss sg13g2_dfrbp_1
-Xload14 load14_q load14_qn vss q14 vddd vddd vss sg13g2_dfrbp_1
-Xload15 load15_q load15_qn vss q15 vddd vddd vss sg13g2_dfrbp_1
-Xload16 load16_q load16_qn vss q16 vddd vddd vss sg13g2_dfrbp_1
-Xload17 load17_q load17_qn vss q17 vddd vddd vss sg13g2_dfrbp_1
-Xload18 load18_q load18_qn vss q18 vddd vddd vss sg13g2_dfrbp_1
-Xload19 load19_q load19_qn vss q19 vddd vddd vss sg13g2_dfrbp_1
-Xload20 load20_q load20_qn vss q20 vddd vddd vss sg13g2_dfrbp_1
-Xload21 load21_q load21_qn vss q21 vddd vddd vss sg13g2_dfrbp_1
-Xload22 load22_q load22_qn vss q22 vddd vddd vss sg13g2_dfrbp_1
-Xload23 load23_q load23_qn vss q23 vddd vddd vss sg13g2_dfrbp_1
-Xload24 load24_q load24_qn vss q24 vddd vddd vss sg13g2_dfrbp_1
-Xload25 load25_q load25_qn vss q25 vddd vddd vss sg13g2_dfrbp_1
-Xload26 load26_q load26_qn vss q26 vddd vddd vss sg13g2_dfrbp_1
-Xload27 load27_q load27_qn vss q27 vddd vddd vss sg13g2_dfrbp_1
-Xload28 load28_q load28_qn vss q28 vddd vddd vss sg13g2_dfrbp_1
-Xload29 load29_q load29_qn vss q29 vddd vddd vss sg13g2_dfrbp_1
-Xload30 load30_q load30_qn vss q30 vddd vddd vss sg13g2_dfrbp_1
+* next stage: engine flip-flop inputs, and the toggle flop on stop_out
+Xload0 q0 vddd vss flop_input
+Xload1 q1 vddd vss flop_input
+Xload2 q2 vddd vss flop_input
+Xload3 q3 vddd vss flop_input
+Xload4 q4 vddd vss flop_input
+Xload5 q5 vddd vss flop_input
+Xload6 q6 vddd vss flop_input
+Xload7 q7 vddd vss flop_input
+Xload8 q8 vddd vss flop_input
+Xload9 q9 vddd vss flop_input
+Xload10 q10 vddd vss flop_input
+Xload11 q11 vddd vss flop_input
+Xload12 q12 vddd vss flop_input
+Xload13 q13 vddd vss flop_input
+Xload14 q14 vddd vss flop_input
+Xload15 q15 vddd vss flop_input
+Xload16 q16 vddd vss flop_input
+Xload17 q17 vddd vss flop_input
+Xload18 q18 vddd vss flop_input
+Xload19 q19 vddd vss flop_input
+Xload20 q20 vddd vss flop_input
+Xload21 q21 vddd vss flop_input
+Xload22 q22 vddd vss flop_input
+Xload23 q23 vddd vss flop_input
+Xload24 q24 vddd vss flop_input
+Xload25 q25 vddd vss flop_input
+Xload26 q26 vddd vss flop_input
+Xload27 q27 vddd vss flop_input
+Xload28 q28 vddd vss flop_input
+Xload29 q29 vddd vss flop_input
+Xload30 q30 vddd vss flop_input
 Xload_stop stop_out_q stop_out_qn stop_out vss vddd vddd vss sg13g2_dfrbp_1
 Vss vss 0 0
 

@@ -9,7 +9,10 @@ Bhalf half 0 V={vdd/2}
 Bexpected expected 0 V={expected_class}
 
 * clock and reset, release 0.3 ns after edge E0 at 5 ns
-Vclk clk_src 0 pulse(0 {vdd} 5n 20p 20p 4.98n 10n)
+* The high time is duty times the 10 ns period between the 50 % points of the
+* 20 ps edges. The detector's window is the high phase, so duty moves the class.
+.param duty=0.5
+Vclk clk_src 0 pulse(0 {vdd} 5n 20p 20p {duty*1e-8 - 2e-11} 10n)
 Vrst rst_src 0 pwl(0 0 5.3n 0 5.32n {vdd})
 Vovr_en ovr_en_src 0 0
 Vovr1 ovr1_src 0 0
@@ -36,7 +39,7 @@ Xload_cls1 load1 load1_n clk cls1 rst_n vdd 0 sg13g2_dfrbp_1
 Xload_cls0 load0 load0_n clk cls0 rst_n vdd 0 sg13g2_dfrbp_1
 
 .option method=trap reltol=1e-3 trtol=1
-.tran 10p 86n 0 200p
+.tran 10p 55.5n 0 200p
 .control
 set num_threads=1
 save cls1 cls0 launch tap24 tap29 half expected
@@ -51,22 +54,26 @@ meas tran t29 trig v(launch) val=$&mid rise=1 targ v(tap29) val=$&mid rise=1
 let tap24_ns = t24*1e9
 let tap29_ns = t29*1e9
 
-* class read 4.0 and 8.0 cycles after release
+* class read 4.0 and 5.0 cycles after release
+* The capture clock is gated off from edge 4 on, so a class that still holds
+* one cycle later is held until reset.
 meas tran c1_early find v(cls1) at=45.3n
 meas tran c0_early find v(cls0) at=45.3n
-meas tran c1_late find v(cls1) at=85.3n
-meas tran c0_late find v(cls0) at=85.3n
+meas tran c1_late find v(cls1) at=55.3n
+meas tran c0_late find v(cls0) at=55.3n
 let bit1_early = c1_early gt mid
 let bit0_early = c0_early gt mid
 let bit1_late = c1_late gt mid
 let bit0_late = c0_late gt mid
-let error_early = abs(bit1_early + bit0_early - expect)
+let class_read = bit1_early + bit0_early
+let error_early = abs(class_read - expect)
 let error_late = abs(bit1_late + bit0_late - expect)
 let class_error = max(error_early, error_late)
 let invalid = max(bit0_early * (1 - bit1_early), bit0_late * (1 - bit1_late))
 
 echo "class_error = $&class_error"
 echo "invalid = $&invalid"
+echo "class_read = $&class_read"
 echo "tap24_ns = $&tap24_ns"
 echo "tap29_ns = $&tap29_ns"
 .endc

@@ -2,8 +2,8 @@
 """DNL of one mismatch draw: transitions probed on the macro, SAFF timing offsets from a staircase.
 
 Two short ngspice runs a sample, both on the sample's seed:
-- transitions.sp: the macro in reset with its class forced, one start edge and, after the
-  edge has left tap 31, one stop edge. Each tap buffer's true/complement crossing, its
+- transitions.sp: the converter with its class forced, one start edge and, after the edge
+  has left tap 31, one stop edge. Each tap buffer's true/complement crossing, its
   differential slope there, and each SAFF's stop-tree clock arrival are probed.
 - offsets.sp: 31 separate SAFFs on one clock. In each step their inputs swap as a tap's do,
   with the mean probed slope, crossing a little earlier than in the step before; q is read
@@ -34,14 +34,14 @@ FIRST_EDGE = 1e-9
 # over, with no mismatch, read from this bench's offsets deck in 5 ps steps (schematic): the
 # staircase is centred on it.
 SAMPLING_DELAY = {"typical": 34e-12, "slow": 46.5e-12, "fast": 24e-12}
-# How far ahead of that instant the inputs cross: 1 ps a step (0.02 LSB) within 15 ps, coarser
-# beyond. A static staircase at mid-supply was tried first: at slow some SAFFs did not decide
-# within a clock phase, and about one SAFF a sample read the same from -85 mV to +115 mV.
-LEADS = np.r_[-40e-12, -30e-12, -20e-12, np.arange(-15e-12, 15e-12 + 1e-15, 1e-12), 20e-12, 30e-12, 40e-12]
+# How far ahead of that instant the inputs cross: 2 ps a step (0.04 LSB at slow) within 14 ps,
+# coarser beyond. A static staircase at mid-supply was tried first: at slow some SAFFs did not
+# decide within a clock phase, and about one SAFF a sample read the same from -85 mV to +115 mV.
+LEADS = np.r_[-40e-12, -30e-12, -20e-12, np.arange(-14e-12, 14e-12 + 1e-15, 2e-12), 20e-12, 30e-12, 40e-12]
 SAMPLE_AT = 0.9  # q read 0.9 period after each rising clock edge
 SLOPE_SPAN = 2e-12
 LIMIT_LSB = 0.6
-PARENTS = ["tdc_core", "tdc_delay_line", "tdc_saff_array", "tdc_det_line"]
+PARENTS = ["tdc_converter", "tdc_saff_array"]
 CLASS_CODE = {"0": (0, 0), "1": (1, 0), "2": (1, 1)}
 
 
@@ -75,26 +75,28 @@ def preamble(title, header, netlist, parents=()):
 def transitions_deck(header, netlist, ovr1, ovr0):
     lines = [
         *preamble("anktdc dnl sample, transitions of the macro", header, netlist, PARENTS),
-        "* macro held in reset with its class forced, one conversion",
-        "* The stop comes after the start edge has left tap 31 at every corner; the probes time",
-        "* each tap and each SAFF clock on their own, so the code itself is not used.",
+        "* converter with its class forced through the sequencer held in reset, one conversion",
+        "* The idle detector line is left out. The stop comes after the start edge has left tap 31",
+        "* at every corner; the probes time each tap and each SAFF clock on their own, so the code",
+        "* itself is not used.",
         "Vstart start_src 0 pwl(0 0 0.1n 0 0.15n {vdd})",
         "Vstop stop_src 0 pwl(0 0 2.15n 0 2.2n {vdd})",
         "Xdrv_start start_pin start_src vddd 0 sg13g2_buf_4",
         "Xdrv_stop stop_pin stop_src vddd 0 sg13g2_buf_4",
         f"Vovr1 ovr1 0 {{{ovr1} * vdd}}",
         f"Vovr0 ovr0 0 {{{ovr0} * vdd}}",
-        "Xcore start_pin stop_pin 0 0 vdd ovr1 ovr0",
+        "Xsequencer 0 0 0 0 vdd ovr1 ovr0 launch pre_b cls1 cls0 en3 en3_b en4 en4_b vdd 0 tdc_sequencer",
+        "Xconv start_pin stop_pin en3 en3_b en4 en4_b",
         "+ " + " ".join(f"q{k}" for k in range(TAPS)),
-        "+ cls1 cls0 stop_out vdd 0 tdc_core",
+        "+ stop_out vdd 0 tdc_converter",
         "",
         ".option method=trap reltol=1e-3 trtol=1",
         ".tran 10p 2.8n",
         ".control",
         "set num_threads=1",
         "save start_pin stop_pin half "
-        + " ".join(f"xcore.t{k} xcore.c{k}" for k in range(1, TAPS + 1))
-        + " " + " ".join(f"xcore.ck{k}" for k in range(8)),
+        + " ".join(f"xconv.t{k} xconv.c{k}" for k in range(1, TAPS + 1))
+        + " " + " ".join(f"xconv.ck{k}" for k in range(8)),
         "run",
         "let mid = v(half)[0]",
         "meas tran t_start when v(start_pin)=$&mid rise=1",
@@ -103,15 +105,15 @@ def transitions_deck(header, netlist, ovr1, ovr0):
         'echo "probe off 0 $&t_stop"',
         "let k = 1",
         f"while k < {TAPS + 1}",
-        "  let difference = v(xcore.t$&k) - v(xcore.c$&k)",
-        "  meas tran t_tap when v(xcore.t$&k)=v(xcore.c$&k) cross=1 from=$&t_start",
+        "  let difference = v(xconv.t$&k) - v(xconv.c$&k)",
+        "  meas tran t_tap when v(xconv.t$&k)=v(xconv.c$&k) cross=1 from=$&t_start",
         f"  let before = t_tap - {SLOPE_SPAN / 2:.3e}",
         f"  let after = t_tap + {SLOPE_SPAN / 2:.3e}",
         "  meas tran v_before find difference at=$&before",
         "  meas tran v_after find difference at=$&after",
         f"  let slope = abs(v_after - v_before) / {SLOPE_SPAN:.3e}",
         "  let leaf = floor((k - 1) / 4)",
-        "  meas tran t_clock when v(xcore.ck$&leaf)=$&mid rise=1 from=$&t_stop",
+        "  meas tran t_clock when v(xconv.ck$&leaf)=$&mid rise=1 from=$&t_stop",
         '  echo "probe tap 0 $&k $&t_tap"',
         '  echo "probe slope $&k $&slope"',
         '  echo "probe clock 0 $&k $&t_clock"',

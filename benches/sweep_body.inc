@@ -2,19 +2,21 @@
 .include core_bench.inc
 
 .option method=trap reltol=1e-3 trtol=1
-.tran 0.5n 372n
+Bconversions conversions 0 V={conversions}
+.tran 0.5n {52n + conversions * 10n} 0 {max_step}
 
 .control
 set num_threads=1
-save start_pin stop_pin cls1 cls0 half q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30
-save xcore.t1 xcore.c1 xcore.t2 xcore.c2 xcore.t3 xcore.c3 xcore.t4 xcore.c4 xcore.t5 xcore.c5 xcore.t6 xcore.c6 xcore.t7 xcore.c7 xcore.t8 xcore.c8 xcore.t9 xcore.c9 xcore.t10 xcore.c10 xcore.t11 xcore.c11 xcore.t12 xcore.c12 xcore.t13 xcore.c13 xcore.t14 xcore.c14 xcore.t15 xcore.c15 xcore.t16 xcore.c16 xcore.t17 xcore.c17 xcore.t18 xcore.c18 xcore.t19 xcore.c19 xcore.t20 xcore.c20 xcore.t21 xcore.c21 xcore.t22 xcore.c22 xcore.t23 xcore.c23 xcore.t24 xcore.c24 xcore.t25 xcore.c25 xcore.t26 xcore.c26 xcore.t27 xcore.c27 xcore.t28 xcore.c28 xcore.t29 xcore.c29 xcore.t30 xcore.c30 xcore.t31 xcore.c31
-save xcore.ck0 xcore.ck1 xcore.ck2 xcore.ck3 xcore.ck4 xcore.ck5 xcore.ck6 xcore.ck7
+save start_pin stop_pin cls1 cls0 half conversions q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30
+save xcore.xconv.t1 xcore.xconv.c1 xcore.xconv.t2 xcore.xconv.c2 xcore.xconv.t3 xcore.xconv.c3 xcore.xconv.t4 xcore.xconv.c4 xcore.xconv.t5 xcore.xconv.c5 xcore.xconv.t6 xcore.xconv.c6 xcore.xconv.t7 xcore.xconv.c7 xcore.xconv.t8 xcore.xconv.c8 xcore.xconv.t9 xcore.xconv.c9 xcore.xconv.t10 xcore.xconv.c10 xcore.xconv.t11 xcore.xconv.c11 xcore.xconv.t12 xcore.xconv.c12 xcore.xconv.t13 xcore.xconv.c13 xcore.xconv.t14 xcore.xconv.c14 xcore.xconv.t15 xcore.xconv.c15 xcore.xconv.t16 xcore.xconv.c16 xcore.xconv.t17 xcore.xconv.c17 xcore.xconv.t18 xcore.xconv.c18 xcore.xconv.t19 xcore.xconv.c19 xcore.xconv.t20 xcore.xconv.c20 xcore.xconv.t21 xcore.xconv.c21 xcore.xconv.t22 xcore.xconv.c22 xcore.xconv.t23 xcore.xconv.c23 xcore.xconv.t24 xcore.xconv.c24 xcore.xconv.t25 xcore.xconv.c25 xcore.xconv.t26 xcore.xconv.c26 xcore.xconv.t27 xcore.xconv.c27 xcore.xconv.t28 xcore.xconv.c28 xcore.xconv.t29 xcore.xconv.c29 xcore.xconv.t30 xcore.xconv.c30 xcore.xconv.t31 xcore.xconv.c31
+save xcore.xconv.ck0 xcore.xconv.ck1 xcore.xconv.ck2 xcore.xconv.ck3 xcore.xconv.ck4 xcore.xconv.ck5 xcore.xconv.ck6 xcore.xconv.ck7
 run
 let mid = v(half)[0]
+let count = floor(v(conversions)[0] + 0.5)
 
 * every conversion: start and stop pin edges, each tap buffer crossing and SAFF clock arrival
 let j = 0
-while j < 32
+while j < count
   let edge = j + 1
   meas tran t_on when v(start_pin)=$&mid rise=$&edge
   meas tran t_off when v(stop_pin)=$&mid rise=$&edge
@@ -26,19 +28,27 @@ while j < 32
   echo "probe sample $&j $&sample"
   let k = 1
   while k < 32
-    meas tran t_tap when v(xcore.t$&k)=v(xcore.c$&k) cross=1 from=$&t_on
+    meas tran t_tap when v(xcore.xconv.t$&k)=v(xcore.xconv.c$&k) cross=1 from=$&t_on
     let leaf = floor((k - 1) / 4)
-    meas tran t_clock when v(xcore.ck$&leaf)=$&mid rise=1 from=$&t_off
+    meas tran t_clock when v(xcore.xconv.ck$&leaf)=$&mid rise=1 from=$&t_off
     echo "probe tap $&j $&k $&t_tap"
     echo "probe clock $&j $&k $&t_clock"
     let k = k + 1
+  end
+  let valid = t_off + 1n
+  let bit = 0
+  while bit < 31
+    meas tran q_valid find v(q$&bit) at=$&valid
+    echo "probe valid $&j $&bit $&q_valid"
+    let bit = bit + 1
   end
   let j = j + 1
 end
 
 * class held after capture
-meas tran cls_high find v(cls1) at=360n
-meas tran cls_low find v(cls0) at=360n
+let held = 52n + count * 10n - 2n
+meas tran cls_high find v(cls1) at=$&held
+meas tran cls_low find v(cls0) at=$&held
 let class_read = (cls_high gt mid) + (cls_low gt mid)
 echo "class_read = $&class_read"
 

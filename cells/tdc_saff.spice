@@ -6,6 +6,8 @@
 XMN0 tail clk vss vss sg13_lv_nmos w=3u l=0.13u $ fast tail pull-down after the clock
 XMN1 dp inp tail vss sg13_lv_nmos w=1u l=0.13u $ about 1.5 fF gate for the tap buffer
 XMN2 dn inn tail vss sg13_lv_nmos w=1u l=0.13u $ about 1.5 fF gate for the tap buffer
+Cw_inp inp vss 0.5f $ wire estimate, line to SAFF column
+Cw_inn inn vss 0.5f $ wire estimate, line to SAFF column
 
 * Ties dp to dn after a decision. Once the inputs swap with the clock still high, the
 * low output would otherwise float on an off input transistor and leak towards a flip.

@@ -13,7 +13,4 @@ XMP3 y vss in vdd sg13_lv_pmos w=0.45u l=0.13u $ pass gate, passes the high leve
 XMN4 c y vss vss sg13_lv_nmos w=0.6u l=0.13u $ equal to the t inverter
 XMP4 c y vdd vdd sg13_lv_pmos w=0.9u l=0.13u $ equal to the t inverter
 
-Cw_t t vss 0.5f $ wire estimate
-Cw_c c vss 0.5f $ wire estimate
-
 .ends tdc_tap_buffer

@@ -71,8 +71,8 @@ def conversion_transitions(indexed, conversions):
 
 
 def read_bits(path, sample_times):
-    """Sample q0..q30 from a wrdata table (one time column, then one column a bit)
-    at each given time, and threshold them at half the largest value seen."""
+    """Sample q0..q30 from a wrdata table (one time column, then one column a bit) at each
+    given time, thresholded at half the largest value seen. Returns the rows and that value."""
     try:
         table = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
@@ -91,4 +91,4 @@ def read_bits(path, sample_times):
         if np.any(undecided(bits[index], supply)):
             raise MeasurementError(f"a q bit is between levels at {sample}")
         rows.append([int(value > supply / 2) for value in bits[index]])
-    return rows
+    return rows, float(supply)

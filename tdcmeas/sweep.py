@@ -3,6 +3,7 @@
 import numpy as np
 
 from .linearity import MeasurementError
+from .probes import undecided
 
 
 def thermometer_code(bits):
@@ -31,6 +32,13 @@ def per_step(transitions, steps):
     return marks
 
 
+def near_transition(stop_times, transitions, guard):
+    """Steps whose stop lies within `guard` of one of their transitions, where a SAFF may be
+    metastable."""
+    rows = per_step(transitions, len(stop_times))
+    return np.min(np.abs(rows - np.asarray(stop_times, dtype=float)[:, None]), axis=1) < guard
+
+
 def order_errors(stop_times, bit_rows, transitions, guard):
     """Steps with a bubble, a code below the previous step's, or a code that
     disagrees with the probed transitions (one row for all steps, or one row a
@@ -40,12 +48,13 @@ def order_errors(stop_times, bit_rows, transitions, guard):
     if list(stop_times) != sorted(stop_times):
         raise MeasurementError("stop times must increase along the sweep")
     rows = per_step(transitions, len(stop_times))
+    near = near_transition(stop_times, rows, guard)
     errors = []
     previous = None
-    for stop_time, bits, marks in zip(stop_times, bit_rows, rows):
+    for stop_time, bits, marks, close in zip(stop_times, bit_rows, rows, near):
         code, bubble = thermometer_code(bits)
         wrong = bubble or (previous is not None and code < previous)
-        if np.min(np.abs(marks - stop_time)) >= guard:
+        if not close:
             wrong = wrong or code != expected_code(stop_time, marks)
         errors.append(bool(wrong))
         previous = code
@@ -78,3 +87,28 @@ def span(codes):
     if not codes:
         raise MeasurementError("no codes")
     return max(codes) - min(codes)
+
+
+def late_conversions(levels, rows, high):
+    """(late, boundary): conversions whose q, read at the time it is promised valid, has a bit
+    between levels or differing from q read later at the sample time.
+
+    A stop right at a transition leaves that transition's SAFF near metastable, and it may
+    resolve late whatever the design. So a conversion whose only such bits sit at the edge of
+    its final thermometer code (bit code - 1 or bit code) is counted apart as `boundary`.
+    """
+    early = np.asarray(levels, dtype=float)
+    final = np.asarray(rows, dtype=int)
+    if early.ndim != 2 or early.shape != final.shape or not np.all(np.isfinite(early)) or not high > 0:
+        raise MeasurementError("q levels at the valid time garbled or not one row a conversion")
+    late = boundary = 0
+    for volts, bits in zip(early, final):
+        code, _ = thermometer_code(bits)
+        wrong = np.flatnonzero(undecided(volts, high) | ((volts > high / 2).astype(int) != bits))
+        if wrong.size == 0:
+            continue
+        if set(wrong.tolist()) <= {code - 1, code}:
+            boundary += 1
+        else:
+            late += 1
+    return late, boundary

@@ -154,3 +154,70 @@ def test_sampling_delay_garbled_input_fails():
         sweep.sampling_delay(SKEWS, [0] * 31, TRANSITIONS, 40e-12)
     with pytest.raises(MeasurementError):
         sweep.sampling_delay(SKEWS, [0] * 32, TRANSITIONS, 0.0)
+
+
+def test_post_script_forced_mode_leaves_out_the_first_conversion(tmp_path):
+    made = subprocess.run([sys.executable, str(CASES / "make_sweep_case.py"), str(tmp_path)], capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    log = tmp_path / "run.log"
+    # conversion 0 runs 10 % slow, as the first edge after idle does
+    lines = []
+    for line in log.read_text().splitlines():
+        fields = line.split()
+        if fields[:3] == ["probe", "tap", "0"]:
+            on = 50e-9
+            fields[4] = f"{on + (float(fields[4]) - on) * 1.1:.6e}"
+        lines.append(" ".join(fields))
+    log.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "sweep_post.py"), "--forced"],
+        env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["lsb_ps"]) == pytest.approx(40.0, abs=0.01)
+    assert float(figures["lsb_first_ps"]) > 43.0
+    assert "order_errors" not in figures
+
+
+def test_late_conversions_counts_undecided_and_changed_bits():
+    rows = [[1, 1, 0, 0], [1, 0, 0, 0], [0, 0, 0, 0]]
+    levels = [[1.2, 1.2, 0.0, 0.0], [1.2, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 0.0]]
+    assert sweep.late_conversions(levels, rows, 1.2) == (0, 0)
+    levels[0][3] = 0.6  # still deciding two bits past the code's edge
+    levels[2][2] = 1.2  # decided 1, then 0 by the sample time, away from the edge
+    assert sweep.late_conversions(levels, rows, 1.2) == (2, 0)
+    assert sweep.late_conversions(levels[::-1], rows[::-1], 1.2) == (2, 0)
+
+
+def test_late_bit_at_the_code_edge_is_counted_apart():
+    rows = [[1, 1, 0, 0], [1, 1, 1, 0]]
+    levels = [[1.2, 0.5, 0.0, 0.0], [1.2, 1.2, 1.2, 0.0]]
+    assert sweep.late_conversions(levels, rows, 1.2) == (0, 1)
+    levels[1][3] = 0.7  # bit just above code 3: the edge too
+    assert sweep.late_conversions(levels, rows, 1.2) == (0, 2)
+    levels[1][0] = 0.1  # and a bit deep inside the code: late
+    assert sweep.late_conversions(levels, rows, 1.2) == (1, 1)
+
+
+def test_late_conversions_garbled_input_fails():
+    with pytest.raises(MeasurementError):
+        sweep.late_conversions([[1.2, 0.0]], [[1, 0, 0]], 1.2)
+    with pytest.raises(MeasurementError):
+        sweep.late_conversions([[1.2, float("nan")]], [[1, 0]], 1.2)
+    with pytest.raises(MeasurementError):
+        sweep.late_conversions([[1.2, 0.0]], [[1, 0]], 0.0)
+
+
+def test_post_script_fails_without_valid_probes(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "make_sweep_case.py"), str(tmp_path)], check=True)
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("probe valid 5 ")) + "\n")
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_near_transition_marks_steps_within_the_guard():
+    near = sweep.near_transition([79e-12, 100e-12, 125e-12], TRANSITIONS, 2e-12)
+    assert list(near) == [True, False, False]

@@ -20,14 +20,14 @@ Cw_out stop_out 0 10f
 * SAFF array on static inputs
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Xarray
+Xarray vdd 0
 + hi lo lo hi hi lo lo hi hi lo lo hi hi lo lo hi
 + hi lo lo hi hi lo lo hi hi lo lo hi hi lo lo hi
 + hi lo lo hi hi lo lo hi hi lo lo hi hi lo lo hi
 + hi lo lo hi hi lo lo hi hi lo lo hi hi lo
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 vdd 0 tdc_saff_array
++ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 tdc_saff_array
 
 * q loads, kit flip-flop D inputs
 Xf0 fq0 fqb0 0 q0 vdd vdd 0 sg13g2_dfrbp_1

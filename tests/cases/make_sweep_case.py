@@ -27,6 +27,8 @@ def main(folder):
         # the SAFFs sample DELAY after their clock pins, which the probes do not see
         lines += [f"probe tap {j} {k} {on + transitions[k - 1] + DELAY + clocks[k - 1]:.6e}" for k in range(1, 32)]
         lines += [f"probe clock {j} {k} {off + clocks[k - 1]:.6e}" for k in range(1, 32)]
+        code = int(np.sum(transitions < skews[j]))
+        lines += [f"probe valid {j} {k} {1.2 if k < code else 0.0:.3f}" for k in range(31)]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
     rows = ["time " + " ".join(f"q{k}" for k in range(31))]

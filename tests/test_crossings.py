@@ -1,0 +1,39 @@
+import pytest
+
+from benches import crossings
+from benches.crossings import RunError
+
+SWEEP = (
+    "sweep slow: lsb_ps=50.04, lsb_first_ps=50.1, inl_lsb=0.061, first_transition_lsb=0.512, "
+    "span_codes=30, order_errors=0, class_read=2"
+)
+
+
+def test_sweep_line_parsed():
+    output = "row inl, met on the schematic\n" + SWEEP + "\nNot a sign-off.\n"
+    figures = crossings.parse(output, "sweep", "slow")
+    assert figures["lsb_ps"] == pytest.approx(50.04)
+    assert figures["first_transition_lsb"] == pytest.approx(0.512)
+    assert figures["span_codes"] == 30
+    assert figures["order_errors"] == 0
+    assert figures["class_read"] == 2
+
+
+def test_detector_needs_class_only():
+    line = "detector fast: t24=3.0702e-09, class_error=0, invalid=0, class_read=0, tap24_ns=3.0702"
+    assert crossings.parse(line, "detector", "fast")["t24"] == pytest.approx(3.0702e-9)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(RunError, match="garbled"):
+        crossings.parse(SWEEP.replace("lsb_ps=50.04", "lsb_ps=5O.04"), "sweep", "slow")
+
+
+def test_missing_figure_fails():
+    with pytest.raises(RunError, match="span_codes"):
+        crossings.parse(SWEEP.replace("span_codes=30, ", ""), "sweep", "slow")
+
+
+def test_missing_line_fails():
+    with pytest.raises(RunError):
+        crossings.parse(SWEEP, "sweep", "typical")
