@@ -33,8 +33,10 @@ First review
      - high
      - The kit's latch clock gate (``sg13g2_lgcp_1``) passes one whole high
        phase, and the capture clock path matches its delay.
-     - ``detector`` bench. The crossing runs at 49 % and 51 % duty are not
-       run yet (pending).
+     - ``detector`` bench, and the same bench at 49 % and 51 % duty at the
+       three named corners (``--at duty=0.49,0.51``, schematic): the class
+       read 1, 2 and 0 at both duties. Next to a threshold a 1 % duty error
+       moves the die by one class, as expected (``doc/crossings.md``).
    * - DR3
      - An always-on NMOS cannot pull a node above vdd minus a threshold, so a
        launched rising edge crawled and a fast die at 1.08 V could read slow.
@@ -54,8 +56,9 @@ First review
        range (typical process at 1.32 V read fast).
      - high
      - A 38 ps extracted typical LSB and a detector stage delay of 184 ps.
-     - Crossing runs (typical process at 1.32 V from 27 C to 60 C, fast
-       process at 1.08 V and 105 C): not run yet (pending).
+     - Crossing runs of the detector and the whole sweep, including typical
+       process at 1.32 V and fast process at 1.08 V and 105 C, in
+       ``doc/crossings.md`` (third review, DR13).
    * - DR6
      - A fast die at 1.08 V sat within 3 % of the slow threshold.
      - high
@@ -88,8 +91,8 @@ First review
      - medium
      - The start replica is shorter than the stop tree by about one cell and
        one tap buffer, and the sweep runs from -100 ps to 1.76 ns.
-     - Row ``function_typical`` (``sweep.span_codes``) and the printed
-       ``first_transition_lsb`` at every corner.
+     - Rows ``function_typical`` and ``span`` (``sweep.span_codes``) and
+       ``first_transition`` at every corner (third review, DR14).
    * - DR11
      - stop_out as a ninth leaf unbalanced the stop tree by 10 ps to 24 ps.
      - medium
@@ -160,3 +163,67 @@ on the shortest bench that shows it, at schematic level.
        ``saff_hold``: stop held high 10 us after the swap at 105 C. Run with
        ``signoff sim signoff/anktdc.toml saff_hold`` at typical, slow and
        fast (schematic): both SAFFs decided 0 and neither flipped.
+
+Third review
+------------
+
+Five cases found by reading the updated plan, the specification and the
+first-cut netlists before the line was drawn. Each was checked against the
+first whole-circuit CI's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - The slowest fast-class die runs on 2 legs at about 1.46 times its
+       own 3-leg delay. Typical process at 1.32 V and 105 C read 52.4 ps
+       on the schematic, and extraction only adds load.
+     - high
+     - The cell was re-sized on the extracted line (inputs 1.25 times
+       wider) so that the whole circuit reads 37.5 ps to 38.5 ps at
+       typical. The fast threshold stays where DR6 put it.
+     - Row ``lsb_typical`` on the extracted line, and the crossing sweeps
+       in ``doc/crossings.md``, which include the slowest fast-class dies
+       found by the detector's class map.
+   * - DR14
+     - The first transition lay at -1.31, -2.36 and -0.49 LSB, so code 0
+       was missing at slow and the tester's window from -0.1 ns cut code 1.
+     - high
+     - Two inverters added at the front of the start replica (106 ps at
+       typical, tracking the stop tree).
+     - Project rows ``first_transition`` (0 to 2 LSB) and ``span`` (31
+       codes) at every corner, and ``q_valid`` (q settled 1.0 ns after
+       stop) on the sweep.
+   * - DR15
+     - A model fed from the first edge after idle reads 3 % to 6 % slow.
+     - high
+     - The model's short run will take its delays from the third of three
+       conversions.
+     - Goal ``model_lsb_error``: the model is not built yet (pending).
+   * - DR16
+     - Rows written for the extracted line would still simulate the
+       schematic line, since decks included it directly.
+     - medium
+     - ``tdc_delay_line`` (units of one cell and its tap buffer) is a
+       listed leaf with its layout key. No deck or script includes its
+       schematic, and ``tdc_converter`` holds the rest of the signal path.
+     - Every run of ``sweep``, ``sweep_forced``, ``power`` and ``dnl``
+       simulates ``build/extracted/tdc_delay_line.spice``; the analog
+       configuration ``signoff/delay_line.toml`` holds DRC, LVS and row
+       ``line_lsb`` on the block alone.
+   * - DR17
+     - The first clean-clone CI took 262 CPU minutes, over two hours on a
+       2-core machine.
+     - high
+     - q is loaded by the kit flip-flop's D input stage (1.720 fF, equal to
+       the whole flip-flop's), the forced run times four conversions, the
+       detector bench ends one cycle after its 4.0-cycle read, and the dnl
+       bench leaves the idle detector line out and steps its staircase
+       every 2 ps.
+     - The CPU time that ``.ci/run`` prints.

@@ -1,8 +1,9 @@
 # Design notes
 
-Each design failure met while building the schematic, with its cause and fix. Figures are from
-schematic simulations (ngspice, kit models) on the design benches under `benches/design/`, run with
-`make design BENCH=name CORNER=corner`; none comes from a drawn or extracted layout yet.
+Each design failure met while building the macro, with its cause and fix. Figures come from ngspice
+with the kit's models. The design benches under `benches/design/` run on the schematic with
+`make design BENCH=name CORNER=corner`. Where a note says extracted, the delay line was simulated
+from its drawn layout (`make layout`, capacitance only) and every other block from its schematic.
 
 ## Delay line
 
@@ -114,3 +115,55 @@ schematic simulations (ngspice, kit models) on the design benches under `benches
   nothing failing under them: without a `layout` key a row is simply measured on the schematic,
   and a stretch row gates nothing. Fix: the rows are gone; the `layout` and `model` keys of the
   pending list say what they hold, and the slow stretch miss stands as `lsb_stretch_slow`.
+
+## Drawn line and corners
+
+- **The stop tree design bench was miswired.** It still passed the supplies last after the SAFF
+  array took them first, so at ss the operating point failed and at tt and ff it printed a leaf
+  skew of 13 ps to 18 ps. Fix: supplies first, as in the converter (0.56 ps at typical after the
+  tree change below, `stop_tree`).
+- **The first transition lay at -1.5 LSB.** With the flip-flop input loads the typical sweep read
+  -1.508 LSB (schematic), so code 0 was barely seen and the tester's window from -0.1 ns cut code 1
+  at slow. The start path was about 136 ps short of the stop tree and SAFF sampling delay at
+  typical, and the gap grows with the raw process factor. Fix: two more inverters at the front of
+  the start replica, a minimum stage driving a 1.7 µm stage, which add 106 ps at typical, 176 ps at
+  slow and 72 ps at fast and track the tree. The extracted sweep then reads 1.21, 1.27 and 1.26 LSB
+  at typical, slow and fast.
+- **The drawn unit is 11.95 µm wide, not the 5 µm the plan assumed.** The tap buffer sits beside
+  the four leg columns, so the SAFF column at the same pitch is about 380 µm long and the stop
+  tree's wires are 2.25 times the estimates. Scaling the wire estimates alone raised the tree delay
+  from 207 ps to 257 ps at typical. Fix: wire estimates scaled, level 1 doubled to 4 µm and the
+  other levels widened, which brings the tree back to 206 ps (`stop_tree`, typical).
+- **Extraction made the line 4.5 % slower.** The line bench read 38.54 ps on the schematic and
+  40.29 ps extracted at typical, with 8.34 fF of extracted wiring on every tap node
+  (`signoff sim signoff/delay_line.toml line`). The whole circuit would have landed near 40.6 ps
+  against the 37.5 ps to 38.5 ps that keeps the slowest fast-class die under 54 ps. A first
+  re-size took the input devices 1.4 times wider (enables kept at 5.6 times), picked from a
+  schematic table with added tap capacitance, and overshot to 36.39 ps because the taller devices
+  also changed the drawn wiring. Fix: 1.25 times (1.56 µm NMOS, 2.36 µm PMOS input), 37.58 ps on
+  the extracted line bench and 38.07 ps for the whole circuit at typical.
+- **The sweep read its conversion count one too high.** The count comes from a B source, and with
+  six conversions the loop ran a seventh whose measurements found nothing. Fix: the count is
+  rounded.
+- **A q bit was still deciding 1.0 ns after stop at slow.** In a six-conversion sweep at slow the
+  stop fell on transition 4 and SAFF 4 sat at 0.25 V at that time. A stop at a transition leaves
+  that SAFF near metastable, which no sizing removes. Fix in the check, not the circuit: a
+  conversion whose only unsettled bits sit at the edge of its final code is counted apart
+  (`q_late_at_transition`), and any other late bit fails `q_valid`.
+- **The sweep's own time step read the LSB up to 2.2 % slow.** Against a 10 ps maximum step, six
+  extracted conversions read 38.192 ps against 37.773 ps at typical, 48.213 ps against 47.200 ps at
+  slow and 36.238 ps against 36.098 ps at fast. Every tap arrived about 1 ps a cell late, and a
+  0.1 ns maximum step changed nothing, so the error is the truncation control, not the step.
+  Tighter reltol was tried on the same six conversions (`sweep_short` against `sweep_step` in
+  `benches/crossings.toml`, extracted). At reltol 5e-4 typical moved to +0.46 %, fast to +0.02 %
+  and slow to +0.53 %. At slow, 4e-4 read +0.51 %, 3e-4 +0.49 % and 5e-4 with trtol 0.5 +0.46 %, so
+  past 5e-4 the slow figure hardly moves while the CPU time grows by a further 15 % to 25 %. Fix:
+  the acceptance sweep runs at reltol 5e-4, about 25 % more CPU time. Slow stays 0.03 % past the
+  0.5 % aim and stands on the pending list. The forced-class run keeps reltol 1e-3, since it only
+  feeds the spread goal, where a 2 % error moves the ratio by less than 0.01.
+- **Sweeps at the crossings timed out.** Eight whole-circuit sweeps at reltol 3e-4 on eight cores
+  each ran past sign-off's 30-minute limit and were stopped with no figure. Fix: reltol 5e-4 (above)
+  and a 50-minute limit on the sweep bench.
+- **The first layout fault did not say what it did.** With the leg-2 enable gate moved to the vdd
+  track, a later wiring change also shorted an inner node to vdd. Fix: the fault now moves the
+  gate of leg 2's PMOS enable to the en3_b track, which leaves every node but that gate as drawn.
