@@ -45,7 +45,8 @@ def main(folder, forced):
     transitions = table.mean(axis=0)
     step = linearity.lsb(transitions)
     delay = sweep.sampling_delay(skews, codes, table, step)
-    errors = sweep.order_errors(skews, rows, table - delay, GUARD)
+    late = sweep.late_conversions(levels, rows, high)
+    errors = sweep.order_errors(skews, rows, table - delay, GUARD, late == 1)
     each = np.array([linearity.lsb(row) for row in table])
 
     print(f"lsb_ps = {step * 1e12:.3f}")
@@ -57,9 +58,8 @@ def main(folder, forced):
     print(f"first_transition_lsb = {(transitions[0] - delay) / step:.3f}")
     print(f"span_codes = {sweep.span(codes)}")
     print(f"order_errors = {sum(errors)}")
-    late, boundary = sweep.late_conversions(levels, rows, high)
-    print(f"q_late_conversions = {late}")
-    print(f"q_late_at_transition = {boundary}")
+    print(f"q_late_conversions = {int(np.sum(late == 2))}")
+    print(f"q_late_at_transition = {int(np.sum(late == 1))}")
     print("codes: " + " ".join(str(code) for code in codes))
 
 

@@ -36,7 +36,10 @@ First review
      - ``detector`` bench, and the same bench at 49 % and 51 % duty at the
        three named corners (``--at duty=0.49,0.51``, schematic): the class
        read 1, 2 and 0 at both duties. Next to a threshold a 1 % duty error
-       moves the die by one class, as expected (``doc/crossings.md``).
+       moves the die by one class, as expected: typical process at 1.14 V
+       and 0 C read 2 at 49 % and 1 at 51 %, and at 1.26 V and 0 C read 1
+       and 0 (``--corner typical --at vdd=1.14 --at temp=0 --at
+       duty=0.49,0.51``).
    * - DR3
      - An always-on NMOS cannot pull a node above vdd minus a threshold, so a
        launched rising edge crawled and a fast die at 1.08 V could read slow.

@@ -39,16 +39,22 @@ def near_transition(stop_times, transitions, guard):
     return np.min(np.abs(rows - np.asarray(stop_times, dtype=float)[:, None]), axis=1) < guard
 
 
-def order_errors(stop_times, bit_rows, transitions, guard):
+def order_errors(stop_times, bit_rows, transitions, guard, metastable=None):
     """Steps with a bubble, a code below the previous step's, or a code that
     disagrees with the probed transitions (one row for all steps, or one row a
-    step). A step within `guard` of a transition is not compared with them."""
+    step). A step within `guard` of a transition, or marked in `metastable` (its
+    edge SAFF resolved after the valid time), is not compared with them."""
     if len(stop_times) != len(bit_rows) or not len(stop_times):
         raise MeasurementError("stop times and conversions do not pair up")
     if list(stop_times) != sorted(stop_times):
         raise MeasurementError("stop times must increase along the sweep")
     rows = per_step(transitions, len(stop_times))
     near = near_transition(stop_times, rows, guard)
+    if metastable is not None:
+        marked = np.asarray(metastable, dtype=bool)
+        if marked.shape != near.shape:
+            raise MeasurementError("metastable marks do not pair up with the steps")
+        near = near | marked
     errors = []
     previous = None
     for stop_time, bits, marks, close in zip(stop_times, bit_rows, rows, near):
@@ -90,25 +96,25 @@ def span(codes):
 
 
 def late_conversions(levels, rows, high):
-    """(late, boundary): conversions whose q, read at the time it is promised valid, has a bit
-    between levels or differing from q read later at the sample time.
+    """Per conversion: 0 when q read at the time it is promised valid agrees with q read later
+    at the sample time, 2 when a bit was between levels or differed (late), and 1 when the only
+    such bits sit at the edge of the final thermometer code (bit code - 1 or bit code).
 
     A stop right at a transition leaves that transition's SAFF near metastable, and it may
-    resolve late whatever the design. So a conversion whose only such bits sit at the edge of
-    its final thermometer code (bit code - 1 or bit code) is counted apart as `boundary`.
+    resolve late whatever the design, so edge bits are marked apart from late ones.
     """
     early = np.asarray(levels, dtype=float)
     final = np.asarray(rows, dtype=int)
     if early.ndim != 2 or early.shape != final.shape or not np.all(np.isfinite(early)) or not high > 0:
         raise MeasurementError("q levels at the valid time garbled or not one row a conversion")
-    late = boundary = 0
+    marks = []
     for volts, bits in zip(early, final):
         code, _ = thermometer_code(bits)
         wrong = np.flatnonzero(undecided(volts, high) | ((volts > high / 2).astype(int) != bits))
         if wrong.size == 0:
-            continue
-        if set(wrong.tolist()) <= {code - 1, code}:
-            boundary += 1
+            marks.append(0)
+        elif set(wrong.tolist()) <= {code - 1, code}:
+            marks.append(1)
         else:
-            late += 1
-    return late, boundary
+            marks.append(2)
+    return np.array(marks, dtype=int)

@@ -185,21 +185,21 @@ def test_post_script_forced_mode_leaves_out_the_first_conversion(tmp_path):
 def test_late_conversions_counts_undecided_and_changed_bits():
     rows = [[1, 1, 0, 0], [1, 0, 0, 0], [0, 0, 0, 0]]
     levels = [[1.2, 1.2, 0.0, 0.0], [1.2, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 0.0]]
-    assert sweep.late_conversions(levels, rows, 1.2) == (0, 0)
+    assert list(sweep.late_conversions(levels, rows, 1.2)) == [0, 0, 0]
     levels[0][3] = 0.6  # still deciding two bits past the code's edge
     levels[2][2] = 1.2  # decided 1, then 0 by the sample time, away from the edge
-    assert sweep.late_conversions(levels, rows, 1.2) == (2, 0)
-    assert sweep.late_conversions(levels[::-1], rows[::-1], 1.2) == (2, 0)
+    assert list(sweep.late_conversions(levels, rows, 1.2)) == [2, 0, 2]
+    assert list(sweep.late_conversions(levels[::-1], rows[::-1], 1.2)) == [2, 0, 2]
 
 
 def test_late_bit_at_the_code_edge_is_counted_apart():
     rows = [[1, 1, 0, 0], [1, 1, 1, 0]]
     levels = [[1.2, 0.5, 0.0, 0.0], [1.2, 1.2, 1.2, 0.0]]
-    assert sweep.late_conversions(levels, rows, 1.2) == (0, 1)
+    assert list(sweep.late_conversions(levels, rows, 1.2)) == [1, 0]
     levels[1][3] = 0.7  # bit just above code 3: the edge too
-    assert sweep.late_conversions(levels, rows, 1.2) == (0, 2)
+    assert list(sweep.late_conversions(levels, rows, 1.2)) == [1, 1]
     levels[1][0] = 0.1  # and a bit deep inside the code: late
-    assert sweep.late_conversions(levels, rows, 1.2) == (1, 1)
+    assert list(sweep.late_conversions(levels, rows, 1.2)) == [1, 2]
 
 
 def test_late_conversions_garbled_input_fails():
@@ -221,3 +221,18 @@ def test_post_script_fails_without_valid_probes(tmp_path):
 def test_near_transition_marks_steps_within_the_guard():
     near = sweep.near_transition([79e-12, 100e-12, 125e-12], TRANSITIONS, 2e-12)
     assert list(near) == [True, False, False]
+
+
+def test_metastable_step_is_not_compared_with_the_transitions():
+    rows = ideal_rows()
+    # step 12 (620 ps) reads one code high, as a SAFF at its own transition can
+    rows[12] = [1] * 16 + [0] * 15
+    marks = np.zeros(32, dtype=bool)
+    assert sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12, marks)[12]
+    marks[12] = True
+    assert not sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12, marks)[12]
+    # a bubble still counts
+    rows[12][3] = 0
+    assert sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12, marks)[12]
+    with pytest.raises(MeasurementError):
+        sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12, marks[:5])

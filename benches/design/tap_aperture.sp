@@ -9,10 +9,10 @@ anktdc tap buffer and SAFF, sampling instant of rising and falling taps
 
 Vdd vdd 0 {vdd}
 Bhalf half 0 V={vdd/2}
-Ven3 en3 0 {vdd}
-Ven3_b en3_b 0 0
-Ven4 en4 0 0
-Ven4_b en4_b 0 {vdd}
+Ven3 en3 0 {vdd * min(expected_class, 1)}
+Ven3_b en3_b 0 {vdd * (1 - min(expected_class, 1))}
+Ven4 en4 0 {vdd * max(expected_class - 1, 0)}
+Ven4_b en4_b 0 {vdd * (1 - max(expected_class - 1, 0))}
 
 * clock: a first decision at 0.3 ns clears q, the measured one rises at tck
 Vck ck 0 pwl(0 0 0.3n 0 0.33n {vdd} 0.8n {vdd} 0.83n 0 {tck} 0 {tck+30p} {vdd})

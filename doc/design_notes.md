@@ -167,3 +167,12 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
 - **The first layout fault did not say what it did.** With the leg-2 enable gate moved to the vdd
   track, a later wiring change also shorted an inner node to vdd. Fix: the fault now moves the
   gate of leg 2's PMOS enable to the en3_b track, which leaves every node but that gate as drawn.
+- **The first clean-clone CI failed one conversion at slow.** Conversion 12 (stop 619.7 ps after
+  start) read code 13 where the probed transitions gave 12: the stop lay 7.5 ps ahead of transition
+  13 after the fitted sampling delay, past the 3 ps guard. SAFF 13 was still at 0.197 V 1.0 ns
+  after stop and resolved to 1 later, so it sat at its own transition, metastable. Across that
+  sweep SAFF 13 needs a sampling delay of at least 80.3 ps and SAFF 4 at most 73.9 ps, a spread of
+  6.4 ps (0.14 LSB) with no mismatch, which the single fitted delay does not model. Fix in the
+  check: a conversion whose edge SAFF resolves after the valid time is not compared with the
+  probed transitions (bubbles and falling codes still count), and is printed as
+  `q_late_at_transition`. The spread itself is not explained yet and stands on the pending list.
