@@ -3,6 +3,8 @@ anktdc SAFF hold after a 0 decision with swapped inputs
 * The taps switch 100 ps later and everything then stays put for 10 us.
 * SAFF 1 sits on a rising tap (odd, inp = t), SAFF 2 on a falling tap (even, inp = c).
 
+.include ../cells/tdc_tap_buffer.spice
+
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Bhalf half 0 V={vdd/2}
