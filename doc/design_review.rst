@@ -191,9 +191,11 @@ first whole-circuit CI's figures.
      - The cell was re-sized on the extracted line (inputs 1.25 times
        wider) so that the whole circuit reads 37.5 ps to 38.5 ps at
        typical. The fast threshold stays where DR6 put it.
-     - Row ``lsb_typical`` on the extracted line, and the crossing sweeps
-       in ``doc/crossings.md``, which include the slowest fast-class dies
-       found by the detector's class map.
+     - Row ``lsb_typical`` on the extracted line (37.82 ps in CI), and the
+       crossing sweeps in ``doc/crossings.md`` at typical process 1.32 V and
+       0 C and at 1.26 V and 0 C, the slowest fast-class die of the
+       detector's class map. The other crossing sweeps are not run yet
+       (pending).
    * - DR14
      - The first transition lay at -1.31, -2.36 and -0.49 LSB, so code 0
        was missing at slow and the tester's window from -0.1 ns cut code 1.

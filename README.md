@@ -47,9 +47,37 @@ CI means the clean-clone run of `.ci/run` on this revision (`signoff run signoff
 `signoff run signoff/delay_line.toml`), whose per-run figures are in
 `build/signoff/NAME/report.json`. C stands for each corner in turn.
 
-RESULTS_TABLE
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| LSB at typical, slow, fast (detector sets the legs) | 36 ps to 44 ps at typical, 30 ps to 54 ps at each corner | 37.82, 47.44, 36.06 ps | CI, `sweep` (extracted) |
+| LSB at typical, slow, fast, class forced to typical | none (input to the spread goal) | 37.99, 60.83, 25.41 ps | CI, `sweep_forced` (extracted, reltol 1e-3) |
+| LSB spread with the detector against forced | at most 0.7 | 0.321 | CI, goal `lsb_spread_ratio` (extracted) |
+| LSB stretch band at every corner | 34 ps to 48 ps | met at all three corners | CI, `sweep` (extracted) |
+| Endpoint INL at typical, slow, fast | ±1.5 LSB | 0.084, 0.070, 0.057 LSB | CI, `sweep` (extracted) |
+| First transition at typical, slow, fast | 0 to 2 LSB (project row) | 1.22, 1.33, 1.27 LSB | CI, `sweep` (extracted) |
+| Code span at typical, slow, fast | 31 codes | 31, 31, 31 | CI, `sweep` (extracted) |
+| Conversions out of order at typical, slow, fast | 0 | 0, 0, 0 | CI, `sweep` (extracted) |
+| Conversions with q unsettled 1.0 ns after stop | 0 (project row) | 0, 0, 0 (one edge SAFF resolved late at slow) | CI, `sweep` (extracted) |
+| Line alone, LSB at typical, slow, fast | 30 ps to 54 ps | 37.58, 47.13, 36.02 ps | CI, `signoff/delay_line.toml` bench `line` (extracted) |
+| DRC and LVS of the drawn line | zero errors, match | clean, match | CI, `signoff/delay_line.toml` |
+| Detector class error at typical, slow, fast | 0 | 0, 0, 0 | CI, `detector` (schematic) |
+| Detector at 1.08 V, 40 mismatch samples a corner | at most 1 class off, no invalid state | 1, 0, 1 class off at most (typical, slow, fast), no invalid state | CI, `detector` (schematic) |
+| DNL yield at slow, 40 mismatch samples | at least 0.95 with worst \|DNL\| at most 0.6 LSB | 1.0 (40 of 40), worst \|DNL\| 0.096 to 0.244 LSB | CI, `dnl` (extracted) |
+| Supply power at typical | at most 1.0 mW | 0.557 mW | CI, `power` (extracted) |
+| SAFF hold, 10 µs with swapped inputs at 105 °C | 0 flips | 0 at typical, slow, fast | CI, `saff_hold` (schematic) |
+| Stop tree delay and leaf skew at typical, slow, fast | 2 ps skew (design target) | 206, 326, 141 ps; 0.56, 0.78, 0.47 ps | `make design BENCH=stop_tree CORNER=C` (schematic) |
+| Rising against falling tap sampling instant at slow, 4 legs | none | 1.1 ps | `make design BENCH=tap_aperture CORNER=slow` (schematic) |
 
-CI took CI_WALL minutes of wall time and CI_CPU CPU minutes on 8 cores (printed by `.ci/run`).
+The acceptance sweep runs at reltol 5e-4. At slow it still reads 0.53 % above a run at a 10 ps
+maximum step, which stands on the pending list with the SAFF sampling spread seen in the same
+sweep. The forced-class run keeps reltol 1e-3, which reads up to 2 % slow and only feeds the
+spread goal. The detector's class at every crossing of the supply and temperature range, and the
+sweeps run there so far, are in `doc/crossings.md`.
+
+The last clean-clone CI took 31 minutes of wall time and 189 CPU minutes on 8 cores (1860 s and
+11335 s printed by `.ci/run`), while four crossing sweeps shared the machine at low priority. The run
+before it, alone and without the delay line's configuration, took 168 CPU minutes. Both are over the
+160 CPU minutes aimed at, which stands on the pending list.
 
 ## Tools
 
