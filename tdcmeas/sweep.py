@@ -42,25 +42,27 @@ def near_transition(stop_times, transitions, guard):
 def order_errors(stop_times, bit_rows, transitions, guard, metastable=None):
     """Steps with a bubble, a code below the previous step's, or a code that
     disagrees with the probed transitions (one row for all steps, or one row a
-    step). A step within `guard` of a transition, or marked in `metastable` (its
-    edge SAFF resolved after the valid time), is not compared with them."""
+    step). A step within `guard` of a transition is not compared with them, and
+    one marked in `metastable` (its edge SAFF resolved after the valid time) may
+    differ from them by one code."""
     if len(stop_times) != len(bit_rows) or not len(stop_times):
         raise MeasurementError("stop times and conversions do not pair up")
     if list(stop_times) != sorted(stop_times):
         raise MeasurementError("stop times must increase along the sweep")
     rows = per_step(transitions, len(stop_times))
     near = near_transition(stop_times, rows, guard)
-    if metastable is not None:
-        marked = np.asarray(metastable, dtype=bool)
-        if marked.shape != near.shape:
-            raise MeasurementError("metastable marks do not pair up with the steps")
-        near = near | marked
+    marked = np.zeros(len(stop_times), dtype=bool) if metastable is None else np.asarray(metastable, dtype=bool)
+    if marked.shape != near.shape:
+        raise MeasurementError("metastable marks do not pair up with the steps")
     errors = []
     previous = None
-    for stop_time, bits, marks, close in zip(stop_times, bit_rows, rows, near):
+    for stop_time, bits, marks, close, edge in zip(stop_times, bit_rows, rows, near, marked):
         code, bubble = thermometer_code(bits)
         wrong = bubble or (previous is not None and code < previous)
-        if not close:
+        # a metastable edge SAFF can move the code by one, no more
+        if edge:
+            wrong = wrong or abs(code - expected_code(stop_time, marks)) > 1
+        elif not close:
             wrong = wrong or code != expected_code(stop_time, marks)
         errors.append(bool(wrong))
         previous = code

@@ -231,7 +231,11 @@ def test_metastable_step_is_not_compared_with_the_transitions():
     assert sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12, marks)[12]
     marks[12] = True
     assert not sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12, marks)[12]
+    # two codes off is more than one SAFF at its transition can do
+    rows[12] = [1] * 17 + [0] * 14
+    assert sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12, marks)[12]
     # a bubble still counts
+    rows[12] = [1] * 16 + [0] * 15
     rows[12][3] = 0
     assert sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12, marks)[12]
     with pytest.raises(MeasurementError):

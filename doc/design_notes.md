@@ -173,6 +173,7 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   after stop and resolved to 1 later, so it sat at its own transition, metastable. Across that
   sweep SAFF 13 needs a sampling delay of at least 80.3 ps and SAFF 4 at most 73.9 ps, a spread of
   6.4 ps (0.14 LSB) with no mismatch, which the single fitted delay does not model. Fix in the
-  check: a conversion whose edge SAFF resolves after the valid time is not compared with the
-  probed transitions (bubbles and falling codes still count), and is printed as
-  `q_late_at_transition`. The spread itself is not explained yet and stands on the pending list.
+  check: a conversion whose edge SAFF resolves after the valid time may differ from the probed
+  transitions by one code, no more (bubbles and falling codes still count), and is printed as
+  `q_late_at_transition`. This limit was added after the last clean-clone CI and checked with the
+  post script on that CI's three sweep folders, which read the same figures. The spread itself is not explained yet and stands on the pending list.
