@@ -43,9 +43,10 @@ node carries 8.34 fF of extracted wiring.
 
 Figures come from ngspice 45 with the kit's models. "Extracted" means the delay line was
 simulated from its drawn layout (capacitance only) and every other block from its schematic.
-CI means the clean-clone run of `.ci/run` on this revision (`signoff run signoff/anktdc.toml` and
+CI means the last clean-clone run of `.ci/run` (`signoff run signoff/anktdc.toml` and
 `signoff run signoff/delay_line.toml`), whose per-run figures are in
-`build/signoff/NAME/report.json`. C stands for each corner in turn.
+`build/signoff/NAME/report.json`. Only the order check changed after it, and that change moves
+none of these figures. C stands for each corner in turn.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
