@@ -51,6 +51,10 @@ def parse(output, bench, corner):
     figures = {}
     for item in lines[0][len(prefix):].split(", "):
         name, _, value = item.partition("=")
+        low, dots, high = value.strip().partition("..")
+        # a measure repeated in a loop is printed as its range, low..high
+        if dots and name and NUMBER.fullmatch(low) and NUMBER.fullmatch(high.split("(")[0]):
+            continue
         if not name or not NUMBER.fullmatch(value.strip()):
             raise RunError(f"{bench} at {corner}: garbled figure '{item}'")
         figures[name.strip()] = float(value)

@@ -37,3 +37,13 @@ def test_missing_figure_fails():
 def test_missing_line_fails():
     with pytest.raises(RunError):
         crossings.parse(SWEEP, "sweep", "typical")
+
+
+def test_ranges_of_loop_measures_are_passed_over():
+    # signoff prints a measure repeated in a control loop as its range
+    line = SWEEP.replace("sweep slow: ", "sweep slow: t_on=5.2181e-08..3.6218e-07, ")
+    figures = crossings.parse(line, "sweep", "slow")
+    assert "t_on" not in figures
+    assert figures["lsb_ps"] == pytest.approx(50.04)
+    with pytest.raises(RunError, match="garbled"):
+        crossings.parse(line.replace("3.6218e-07", "3.6x18e-07"), "sweep", "slow")

@@ -72,8 +72,9 @@ none of these figures. C stands for each corner in turn.
 The acceptance sweep runs at reltol 5e-4. At slow it still reads 0.53 % above a run at a 10 ps
 maximum step, which stands on the pending list with the SAFF sampling spread seen in the same
 sweep. The forced-class run keeps reltol 1e-3, which reads up to 2 % slow and only feeds the
-spread goal. The detector's class at every crossing of the supply and temperature range, and the
-sweeps run there so far, are in `doc/crossings.md`.
+spread goal. The detector's class at every crossing of the supply and temperature range is in
+`doc/crossings.md`. The four crossing sweeps run so far (43.85 ps to 48.26 ps, no order error)
+stand with the rest of the crossings on the pending list.
 
 The last clean-clone CI took 31 minutes of wall time and 189 CPU minutes on 8 cores (1860 s and
 11335 s printed by `.ci/run`), while four crossing sweeps shared the machine at low priority. The run

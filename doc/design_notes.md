@@ -177,3 +177,7 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   transitions by one code, no more (bubbles and falling codes still count), and is printed as
   `q_late_at_transition`. This limit was added after the last clean-clone CI and checked with the
   post script on that CI's three sweep folders, which read the same figures. The spread itself is not explained yet and stands on the pending list.
+- **The crossing script stopped on the sweep's printed line.** Sign-off prints a measure repeated
+  in a control loop as its range (`t_on=5.2181e-08..3.6218e-07`), which `benches/crossings.py`
+  took for a garbled figure, so four finished crossing sweeps were not tabulated. Fix: such ranges
+  are passed over, and a garbled range still fails.
