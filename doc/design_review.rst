@@ -59,9 +59,10 @@ First review
        range (typical process at 1.32 V read fast).
      - high
      - A 38 ps extracted typical LSB and a detector stage delay of 184 ps.
-     - Crossing runs of the detector and the whole sweep, including typical
-       process at 1.32 V and fast process at 1.08 V and 105 C, in
-       ``doc/crossings.md`` (third review, DR13).
+     - Detector runs at every crossing in ``doc/crossings.md``. Whole
+       sweeps at typical process 1.32 V and 0 C and 1.26 V and 0 C (third
+       review, DR13); fast process at 1.08 V and 105 C is not swept yet
+       (pending).
    * - DR6
      - A fast die at 1.08 V sat within 3 % of the slow threshold.
      - high
@@ -191,11 +192,11 @@ first whole-circuit CI's figures.
      - The cell was re-sized on the extracted line (inputs 1.25 times
        wider) so that the whole circuit reads 37.5 ps to 38.5 ps at
        typical. The fast threshold stays where DR6 put it.
-     - Row ``lsb_typical`` on the extracted line (37.82 ps in CI), and the
-       crossing sweeps in ``doc/crossings.md`` at typical process 1.32 V and
-       0 C and at 1.26 V and 0 C, the slowest fast-class die of the
-       detector's class map. The other crossing sweeps are not run yet
-       (pending).
+     - Row ``lsb_typical`` on the extracted line (37.82 ps in CI), and
+       crossing sweeps (extracted) at typical process 1.32 V and 0 C
+       (43.85 ps) and at 1.26 V and 0 C (48.26 ps), the slowest fast-class
+       die of the detector's class map. The other crossing sweeps are not
+       run yet (pending).
    * - DR14
      - The first transition lay at -1.31, -2.36 and -0.49 LSB, so code 0
        was missing at slow and the tester's window from -0.1 ns cut code 1.
