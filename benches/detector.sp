@@ -38,7 +38,9 @@ Cload_en4_b en4_b 0 100f $ delay line enable load estimate
 Xload_cls1 load1 load1_n clk cls1 rst_n vdd 0 sg13g2_dfrbp_1
 Xload_cls0 load0 load0_n clk cls0 rst_n vdd 0 sg13g2_dfrbp_1
 
-.option method=trap reltol=1e-3 trtol=1
+* Direct Newton fails on this circuit's operating point and dynamic gmin stepping takes about
+* a fifth of the run; source stepping finds a point in fewer iterations.
+.option method=trap reltol=1e-3 trtol=1 noopiter gminsteps=0
 .tran 10p 55.5n 0 200p
 .control
 set num_threads=1

@@ -47,3 +47,20 @@ def test_ranges_of_loop_measures_are_passed_over():
     assert figures["lsb_ps"] == pytest.approx(50.04)
     with pytest.raises(RunError, match="garbled"):
         crossings.parse(line.replace("3.6218e-07", "3.6x18e-07"), "sweep", "slow")
+
+
+def test_update_replaces_only_the_rerun_row():
+    known = {
+        "a": {"process": "tt", "vdd": 1.32, "temp": 0},
+        "b": {"process": "ss", "vdd": 1.08, "temp": 105},
+    }
+    first = crossings.table([(("sweep", "a"), ("signoff sim c sweep --corner a", {}, "timed out")),
+                             (("sweep", "b"), ("signoff sim c sweep --corner b", {"lsb_ps": 47.9}, None))], known)
+    earlier = crossings.kept_rows(first)
+    assert list(earlier) == ["signoff sim c sweep --corner a", "signoff sim c sweep --corner b"]
+    second = crossings.table([(("sweep", "a"), ("signoff sim c sweep --corner a", {"lsb_ps": 43.85, "class_read": 0}, None))],
+                             known, earlier)
+    rows = [line for line in second.splitlines() if line.endswith("` |")]
+    assert rows[0].startswith("| tt, 1.32 V, 0 C | 0 | 43.85 |")
+    assert rows[1] == earlier["signoff sim c sweep --corner b"]
+    assert "run failed" not in second

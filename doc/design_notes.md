@@ -158,9 +158,13 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   `benches/crossings.toml`, extracted). At reltol 5e-4 typical moved to +0.46 %, fast to +0.02 %
   and slow to +0.53 %. At slow, 4e-4 read +0.51 %, 3e-4 +0.49 % and 5e-4 with trtol 0.5 +0.46 %, so
   past 5e-4 the slow figure hardly moves while the CPU time grows by a further 15 % to 25 %. Fix:
-  the acceptance sweep runs at reltol 5e-4, about 25 % more CPU time. Slow stays 0.03 % past the
-  0.5 % aim and stands on the pending list. The forced-class run keeps reltol 1e-3, since it only
-  feeds the spread goal, where a 2 % error moves the ratio by less than 0.01.
+  the acceptance sweep ran at reltol 5e-4, about 25 % more CPU time, and slow stayed 0.03 % past
+  the 0.5 % aim. Second fix, once the operating point was cheaper (below): reltol 5e-4 with trtol
+  0.5, which reads +0.10 % at typical (37.810 ps) and -0.27 % at fast (36.000 ps) in this
+  session's six-conversion runs, and +0.46 % at slow in the earlier one. reltol 3e-4 read +0.13 %
+  and -0.18 % there and +0.49 % at slow, at about the same CPU time. The forced-class run keeps
+  reltol 1e-3, since it only feeds the spread goal, where a 2 % error moves the ratio by less than
+  0.01.
 - **Sweeps at the crossings timed out.** Eight whole-circuit sweeps at reltol 3e-4 on eight cores
   each ran past sign-off's 30-minute limit and were stopped with no figure. Fix: reltol 5e-4 (above)
   and a 50-minute limit on the sweep bench.
@@ -181,3 +185,26 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   in a control loop as its range (`t_on=5.2181e-08..3.6218e-07`), which `benches/crossings.py`
   took for a garbled figure, so four finished crossing sweeps were not tabulated. Fix: such ranges
   are passed over, and a garbled range still fails.
+- **A fifth of every whole-circuit run went on its operating point.** CI took 189 CPU minutes
+  against about 150. In each run on the whole circuit, direct Newton, dynamic gmin stepping and
+  true gmin stepping all failed before source stepping found the operating point: 10,410
+  iterations of a 52 ns run's 14,865 at tt 1.32 V 0 C, and 3,535 of 4,522 in the dnl bench's
+  transitions deck (139 s of CPU, with seven other runs on the machine). The latches (SAFF
+  outputs, the toggle flop on stop_out) leave Newton without a unique point to head for. Fix:
+  `noopiter gminsteps=0` in the sweep, power, detector and dnl transitions decks, so source
+  stepping starts at once. The transitions deck then took 35 s and printed the same probes to the
+  last digit; the 52 ns run's operating point took 109 iterations. The detector bench (dynamic
+  gmin stepping succeeded there) moved its tap 24 and tap 29 times by 3.6 ps in 7.45 ns and 7.0 ps in 9.03 ns (slow) and took
+  a fifth less time. The dnl bench's offsets deck converges by direct Newton and is unchanged.
+- **Two crossing sweeps ran out of time.** With six sweeps and two other runs sharing the eight
+  cores, the sweeps at typical process and 1.32 V (0 C and 105 C) passed the bench's 50-minute
+  limit and printed nothing. Fix: they were rerun with the machine otherwise idle and with the
+  cheaper operating point above, and `benches/crossings.py --update` replaces the rows of the
+  runs named and keeps the others, so one point is rerun without the rest.
+- **A crossing sweep disagreed with its probed transitions.** At slow process, 1.32 V and 60 C
+  (a die next to the slow threshold, class 1 in the sweep and 2 in the detector bench) conversion
+  12 read code 15 with the stop 4.3 ps past transition 16, beyond the 3 ps guard. SAFF 16 decided
+  0 cleanly, with no bubble and no falling code, so it samples about 4 ps later than the single
+  sampling delay fitted to the whole sweep: the spread already seen at slow. Not mended: it stands
+  on the pending list with the spread.
+

@@ -1,0 +1,34 @@
+# Block benches at two crossing corners
+
+The SAFF, stop tree and tap buffer design benches at slow process, 1.08 V and 0 C (class 2, the
+slow class) and at fast process, 1.08 V and 105 C (class 1, the typical class), next to the
+whole-circuit crossing sweeps of `doc/crossings.md`. Schematic, no mismatch, MOS corner models
+only, each from one run of the command beside it (run on 2026-12-23, the cells as committed with
+this file).
+
+| Figure | ss, 1.08 V, 0 C | ff, 1.08 V, 105 C | Bench |
+|---|---|---|---|
+| SAFF clock to q, falling q (ps) | 329.4 | 184.4 | `saff` |
+| SAFF clock to q, rising q (ps) | 228.3 | 122.5 | `saff` |
+| SAFF timing offset behind a rising tap (ps) | -70.8 | -47.4 | `saff` |
+| SAFF timing offset behind a falling tap (ps) | -67.5 | -42.9 | `saff` |
+| Stop tree, clock pin to leaf (ps) | 321.0 | 209.3 | `stop_tree` |
+| Stop tree, leaf skew (ps) | 0.63 | 0.67 | `stop_tree` |
+| Stop tree, leaf rise time (ps) | 90.0 | 69.4 | `stop_tree` |
+| Tap aperture, rising tap (ps) | -40.2 | -18.7 | `tap_aperture` |
+| Tap aperture, falling tap (ps) | -37.2 | -23.3 | `tap_aperture` |
+| Tap aperture, rising minus falling (ps) | -3.0 | +4.6 | `tap_aperture` |
+
+Commands, from the project's root:
+
+    make design BENCH=saff CORNER=slow PROCESS=ss VDD=1.08 TEMP=0 RUN=ss_1v08_0c
+    make design BENCH=saff CORNER=typical PROCESS=ff VDD=1.08 TEMP=105 RUN=ff_1v08_105c
+
+and the same with `BENCH=stop_tree` and `BENCH=tap_aperture`. `CORNER` sets only the class, and
+so the legs that conduct. The tap aperture bench drives its tap from a cell on 3 legs at both points.
+
+Every SAFF still decides within its clock phase, and the stop tree's skew stays under 1 ps. The
+difference between rising and falling taps, 3.0 ps to 4.6 ps here, is a systematic step between
+odd and even codes of about 0.1 LSB. It is one candidate cause of the spread of SAFF sampling
+delays that the whole-circuit sweeps show (`saff_sampling_spread` on the pending list); it has
+not been shown to be the cause.
