@@ -59,10 +59,12 @@ First review
        range (typical process at 1.32 V read fast).
      - high
      - A 38 ps extracted typical LSB and a detector stage delay of 184 ps.
-     - Detector runs at every crossing in ``doc/crossings.md``. Whole
-       sweeps at typical process 1.32 V and 0 C and 1.26 V and 0 C (third
-       review, DR13); fast process at 1.08 V and 105 C is not swept yet
-       (pending).
+     - Detector runs and whole sweeps (extracted) at every crossing and at
+       five dies next to a threshold, in ``doc/crossings.md``
+       (``benches/crossings.py``): fast process at 1.08 V and 105 C reads
+       class 1 and 38.01 ps, and the sweeps that finished read 36.74 ps to
+       48.81 ps. One of them, slow process at 1.32 V and 60 C, has an
+       order error (pending, ``crossing_order_ss_1v32_60c``).
    * - DR6
      - A fast die at 1.08 V sat within 3 % of the slow threshold.
      - high
@@ -192,11 +194,10 @@ first whole-circuit CI's figures.
      - The cell was re-sized on the extracted line (inputs 1.25 times
        wider) so that the whole circuit reads 37.5 ps to 38.5 ps at
        typical. The fast threshold stays where DR6 put it.
-     - Row ``lsb_typical`` on the extracted line (37.82 ps in CI), and
-       crossing sweeps (extracted) at typical process 1.32 V and 0 C
-       (43.85 ps) and at 1.26 V and 0 C (48.26 ps), the slowest fast-class
-       die of the detector's class map. The other crossing sweeps are not
-       run yet (pending).
+     - Row ``lsb_typical`` on the extracted line (CI), and the crossing
+       sweeps of ``doc/crossings.md`` (extracted): the slowest fast-class
+       dies read 48.25 ps (typical process, 1.26 V, 0 C) and 48.81 ps (fast
+       process, 1.14 V, 60 C), 5.2 ps inside 54 ps.
    * - DR14
      - The first transition lay at -1.31, -2.36 and -0.49 LSB, so code 0
        was missing at slow and the tester's window from -0.1 ns cut code 1.
@@ -231,5 +232,6 @@ first whole-circuit CI's figures.
        the whole flip-flop's), the forced run times four conversions, the
        detector bench ends one cycle after its 4.0-cycle read, and the dnl
        bench leaves the idle detector line out and steps its staircase
-       every 2 ps.
-     - The CPU time that ``.ci/run`` prints.
+       every 2 ps. The whole-circuit decks start their operating point with
+       source stepping, which took a fifth of each run before.
+     - The CPU time that ``.ci/run`` prints (pending, ``ci_time``).

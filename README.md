@@ -69,17 +69,23 @@ none of these figures. C stands for each corner in turn.
 | Stop tree delay and leaf skew at typical, slow, fast | 2 ps skew (design target) | 206, 326, 141 ps; 0.56, 0.78, 0.47 ps | `make design BENCH=stop_tree CORNER=C` (schematic) |
 | Rising against falling tap sampling instant at slow, 4 legs | none | 1.1 ps | `make design BENCH=tap_aperture CORNER=slow` (schematic) |
 
-The acceptance sweep runs at reltol 5e-4. At slow it still reads 0.53 % above a run at a 10 ps
-maximum step, which stands on the pending list with the SAFF sampling spread seen in the same
-sweep. The forced-class run keeps reltol 1e-3, which reads up to 2 % slow and only feeds the
-spread goal. The detector's class at every crossing of the supply and temperature range is in
-`doc/crossings.md`. The four crossing sweeps run so far (43.85 ps to 48.26 ps, no order error)
-stand with the rest of the crossings on the pending list.
+The acceptance sweep runs at reltol 5e-4 and trtol 0.5, which reads within 0.5 % of a run at a
+10 ps maximum step at each corner (+0.10 %, +0.46 %, -0.27 % at typical, slow and fast, six
+conversions, extracted). The forced-class run keeps reltol 1e-3, which reads up to 2 % slow and
+only feeds the spread goal. The detector's class and the whole sweep at every crossing of the
+supply and temperature range, and at five dies next to a class threshold, are in
+`doc/crossings.md` (extracted, made by `benches/crossings.py` outside CI); the SAFF, stop tree and
+tap buffer benches at two of those corners are in `doc/crossings_blocks.md` (schematic). One
+crossing, slow process at 1.32 V and 60 C, has an order error and stands on the pending list.
 
-The last clean-clone CI took 31 minutes of wall time and 189 CPU minutes on 8 cores (1860 s and
-11335 s printed by `.ci/run`), while four crossing sweeps shared the machine at low priority. The run
-before it, alone and without the delay line's configuration, took 168 CPU minutes. Both are over the
-160 CPU minutes aimed at, which stands on the pending list.
+The table's figures are from the clean-clone CI of the previous state, on the same circuit and
+layout, which took 31 minutes of wall time and 189 CPU minutes on an 8-core EPYC host (1860 s and
+11335 s printed by `.ci/run`). The clean-clone CI of this state, with the operating point started
+by source stepping and the sweep at trtol 0.5, ran on a 2.0 GHz Xeon host, where each run took
+about 2.5 times as long; its sweep read 37.67 ps at typical and 47.37 ps at slow (first transition
+1.28 and 1.17 LSB, span 31, no order error, extracted), and its forced runs and power read the same
+as the table. It had not ended when this file was written: its CPU time, summed from its run
+folders, was already past 360 minutes, so the 160 CPU minutes aimed at stand on the pending list.
 
 ## Tools
 
