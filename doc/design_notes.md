@@ -198,9 +198,10 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   a fifth less time. The dnl bench's offsets deck converges by direct Newton and is unchanged.
 - **Two crossing sweeps ran out of time.** With six sweeps and two other runs sharing the eight
   cores, the sweeps at typical process and 1.32 V (0 C and 105 C) passed the bench's 50-minute
-  limit and printed nothing. Fix: they were rerun with the machine otherwise idle and with the
-  cheaper operating point above, and `benches/crossings.py --update` replaces the rows of the
-  runs named and keeps the others, so one point is rerun without the rest.
+  limit and printed nothing. Fix: `benches/crossings.py --update` reruns only the points named and
+  keeps the other rows, and the crossing configuration doubles every time-out. The first rerun, with
+  two cores free, passed the limit again at 45 CPU minutes; the second, beside the clean-clone CI,
+  had not ended at the last commit (pending).
 - **A crossing sweep disagreed with its probed transitions.** At slow process, 1.32 V and 60 C
   (a die next to the slow threshold, class 1 in the sweep and 2 in the detector bench) conversion
   12 read code 15 with the stop 4.3 ps past transition 16, beyond the 3 ps guard. SAFF 16 decided
