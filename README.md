@@ -80,12 +80,14 @@ crossing, slow process at 1.32 V and 60 C, has an order error and stands on the 
 
 The table's figures are from the clean-clone CI of the previous state, on the same circuit and
 layout, which took 31 minutes of wall time and 189 CPU minutes on an 8-core EPYC host (1860 s and
-11335 s printed by `.ci/run`). The clean-clone CI of this state, with the operating point started
-by source stepping and the sweep at trtol 0.5, ran on a 2.0 GHz Xeon host, where each run took
-about 2.5 times as long; its sweep read 37.67 ps at typical and 47.37 ps at slow (first transition
-1.28 and 1.17 LSB, span 31, no order error, extracted), and its forced runs and power read the same
-as the table. It had not ended when this file was written: its CPU time, summed from its run
-folders, was already past 360 minutes, so the 160 CPU minutes aimed at stand on the pending list.
+11335 s printed by `.ci/run`). The clean-clone CI of this state starts the operating point with
+source stepping and runs the sweep at trtol 0.5. It ran on a 2.0 GHz Xeon host, where each run took
+about 2.5 times as long. It ended SIGNOFF OPEN on `signoff/anktdc.toml` (only pending rows open) and
+SIGNOFF PASS on `signoff/delay_line.toml`. Its sweep read 37.67, 47.37 and 35.96 ps at typical,
+slow and fast, with first transitions of 1.28, 1.17 and 1.26 LSB, span 31 and no order error
+(extracted). The forced runs, power, DNL yield and line bench read the same as the table.
+`.ci/run` printed 5142 s of wall time and 22584 s of CPU time (376 CPU minutes). That is over the
+160 CPU minutes aimed at, and stands on the pending list.
 
 ## Tools
 
