@@ -143,9 +143,7 @@ def main():
     if unknown:
         parser.error(f"no such corner: {', '.join(unknown)}")
 
-    with ThreadPoolExecutor(max_workers=arguments.parallel) as pool:
-        results = list(pool.map(lambda pair: run(*pair, crossing_names), pairs))
-
+    # the earlier table is read before the runs, so a missing one stops at once
     output = ROOT / arguments.output
     earlier = None
     if arguments.update:
@@ -154,6 +152,10 @@ def main():
         earlier = kept_rows(output.read_text())
         if not earlier:
             parser.error(f"--update found no rows in {arguments.output}")
+
+    with ThreadPoolExecutor(max_workers=arguments.parallel) as pool:
+        results = list(pool.map(lambda pair: run(*pair, crossing_names), pairs))
+
     output.write_text(table(zip(pairs, results), known, earlier))
     failed = [error for _, _, error in results if error]
     for error in failed:
