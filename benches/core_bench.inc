@@ -5,6 +5,10 @@
 .include ../cells/tdc_det_line.spice
 .include flop_input.inc
 
+* Direct Newton and both gmin stepping methods fail on this circuit's operating point and source
+* stepping finds it, so start with source stepping: the same point in a few per cent of the iterations.
+.option noopiter gminsteps=0
+
 * supplies
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}

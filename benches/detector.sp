@@ -41,7 +41,8 @@ Xload_cls0 load0 load0_n clk cls0 rst_n vdd 0 sg13g2_dfrbp_1
 * Direct Newton fails on this circuit's operating point and dynamic gmin stepping takes about
 * a fifth of the run; source stepping finds a point in fewer iterations.
 .option method=trap reltol=1e-3 trtol=1 noopiter gminsteps=0
-.tran 10p 55.5n 0 200p
+* A 500 ps maximum step moves tap 29 by 5 ps in 9.1 ns against 200 ps and saves a tenth of the run.
+.tran 10p 51.5n 0 500p
 .control
 set num_threads=1
 save cls1 cls0 launch tap24 tap29 half expected
@@ -56,13 +57,13 @@ meas tran t29 trig v(launch) val=$&mid rise=1 targ v(tap29) val=$&mid rise=1
 let tap24_ns = t24*1e9
 let tap29_ns = t29*1e9
 
-* class read 4.0 and 5.0 cycles after release
+* class read 4.0 cycles after release and again after edge 4's falling edge
 * The capture clock is gated off from edge 4 on, so a class that still holds
-* one cycle later is held until reset.
+* past that capture edge is held until reset.
 meas tran c1_early find v(cls1) at=45.3n
 meas tran c0_early find v(cls0) at=45.3n
-meas tran c1_late find v(cls1) at=55.3n
-meas tran c0_late find v(cls0) at=55.3n
+meas tran c1_late find v(cls1) at=51.3n
+meas tran c0_late find v(cls0) at=51.3n
 let bit1_early = c1_early gt mid
 let bit0_early = c0_early gt mid
 let bit1_late = c1_late gt mid

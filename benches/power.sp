@@ -2,9 +2,6 @@ anktdc supply power at mid-scale
 .param force=0 stop_first=640p stop_step=0
 .include core_bench.inc
 
-* Direct Newton and both gmin stepping methods fail on this circuit's operating point and source
-* stepping finds it, so start with source stepping: the same point in a few per cent of the iterations.
-.option method=trap reltol=1e-3 trtol=1 noopiter gminsteps=0
 .tran 0.5n 152.5n
 
 .control

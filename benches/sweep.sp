@@ -4,5 +4,5 @@ anktdc acceptance sweep
 
 * Tighter truncation control than the other benches, because at reltol 1e-3 the extracted line
 * read 1.1 % to 2.2 % slower than at a 10 ps maximum step; these settings read within 0.5 % of it
-* at every corner. This line follows the body's own.
+* at every corner. This line overrides the sign-off options.
 .option reltol=5e-4 trtol=0.5

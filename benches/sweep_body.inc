@@ -1,9 +1,6 @@
 * sweep analysis, shared by sweep.sp and sweep_forced.sp
 .include core_bench.inc
 
-* Direct Newton and both gmin stepping methods fail on this circuit's operating point and source
-* stepping finds it, so start with source stepping: the same point in a few per cent of the iterations.
-.option method=trap reltol=1e-3 trtol=1 noopiter gminsteps=0
 Bconversions conversions 0 V={conversions}
 .tran 0.5n {52n + conversions * 10n} 0 {max_step}
 

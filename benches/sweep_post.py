@@ -4,8 +4,8 @@
 Every conversion j is probed on its own: its start and stop pin edges, each tap buffer's
 crossing, each SAFF's clock arrival, and q 1.0 ns after stop. LSB and INL come from the
 transitions averaged over the conversions; each conversion's code is checked against its own
-transitions. With --forced only the LSB is printed, from every conversion but the first after
-idle, whose edge runs slow.
+transitions. The bits also bound how much later odd SAFFs sample than even ones. With --forced
+only the LSB is printed, from every conversion but the first after idle, whose edge runs slow.
 """
 
 import argparse
@@ -47,6 +47,7 @@ def main(folder, forced):
     delay = sweep.sampling_delay(skews, codes, table, step)
     late = sweep.late_conversions(levels, rows, high)
     errors = sweep.order_errors(skews, rows, table - delay, GUARD, late == 1)
+    step_low, step_high = sweep.parity_step(*sweep.sampling_bounds(skews, rows, table))
     each = np.array([linearity.lsb(row) for row in table])
 
     print(f"lsb_ps = {step * 1e12:.3f}")
@@ -55,6 +56,8 @@ def main(folder, forced):
     print(f"inl_lsb = {abs(linearity.worst(linearity.endpoint_inl(transitions))):.4f}")
     print(f"dnl_lsb = {abs(linearity.worst(linearity.dnl(transitions))):.4f}")
     print(f"sampling_delay_ps = {delay * 1e12:.2f}")
+    print(f"odd_even_delay_min_ps = {step_low * 1e12:.2f}")
+    print(f"odd_even_delay_max_ps = {step_high * 1e12:.2f}")
     print(f"first_transition_lsb = {(transitions[0] - delay) / step:.3f}")
     print(f"span_codes = {sweep.span(codes)}")
     print(f"order_errors = {sum(errors)}")

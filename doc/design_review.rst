@@ -25,8 +25,8 @@ First review
      - high
      - Launch on the 3rd edge and capture on its falling edge (valid 3.5
        cycles after release).
-     - ``detector`` bench at all three corners, read at 4.0 and 8.0 cycles
-       (row ``detector_class``).
+     - ``detector`` bench at all three corners, read at 4.0 cycles and again
+       after the 4th cycle's falling edge (row ``detector_class``).
    * - DR2
      - A counter flop and AND gate cut the launch pulse to about 4.6 ns, so
        typical sat 1.4 % from reading slow and a runt could re-enter the line.
@@ -64,7 +64,9 @@ First review
        (``benches/crossings.py``): fast process at 1.08 V and 105 C reads
        class 1 and 38.01 ps, and the sweeps that finished read 36.74 ps to
        48.81 ps. One of them, slow process at 1.32 V and 60 C, has an
-       order error (pending, ``crossing_order_ss_1v32_60c``).
+       order error (pending, ``crossing_order_ss_1v32_60c``): odd SAFFs
+       sample 3.1 ps to 7.1 ps later than even ones there, against the one
+       sampling delay that the check fits.
    * - DR6
      - A fast die at 1.08 V sat within 3 % of the slow threshold.
      - high

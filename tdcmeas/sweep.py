@@ -91,6 +91,33 @@ def sampling_delay(stop_times, codes, transitions, lsb, step=0.1e-12):
     return float(np.median(best))
 
 
+def sampling_bounds(stop_times, bit_rows, transitions):
+    """Per SAFF, the sampling delays that agree with its bits over the sweep.
+
+    Bit k of step j is 1 when transition k lies below stop + delay, so a 1 bounds the SAFF's
+    delay from below by T_jk - s_j and a 0 bounds it from above. Returns the (low, high) arrays,
+    -inf or inf where no bit bounds that side.
+    """
+    skews = np.asarray(stop_times, dtype=float)
+    bits = np.asarray(bit_rows)
+    marks = per_step(transitions, skews.size)
+    if bits.shape != marks.shape or not np.isin(bits, (0, 1)).all():
+        raise MeasurementError("bits must be 0 or 1, one row a step and one column a transition")
+    margins = marks - skews[:, None]
+    low = np.where(bits == 1, margins, -np.inf).max(axis=0)
+    high = np.where(bits == 0, margins, np.inf).min(axis=0)
+    return low, high
+
+
+def parity_step(low, high):
+    """Bounds on the sampling delay of odd SAFFs (1, 3, ...) minus that of even ones, from the
+    per-SAFF bounds. Both must be finite: a SAFF that never read both values bounds nothing."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.shape != high.shape or low.size < 2 or not (np.isfinite(low).all() and np.isfinite(high).all()):
+        raise MeasurementError("every SAFF needs a bound on each side")
+    return low[0::2].max() - high[1::2].min(), high[0::2].min() - low[1::2].max()
+
+
 def span(codes):
     if not codes:
         raise MeasurementError("no codes")

@@ -123,6 +123,8 @@ def test_post_script_on_ideal_case(tmp_path):
     assert int(figures["order_errors"]) == 0
     # the case's SAFFs sample 30 ps after their clock pins
     assert float(figures["sampling_delay_ps"]) == pytest.approx(30.0, abs=10.0)
+    # every SAFF of the case samples alike
+    assert float(figures["odd_even_delay_min_ps"]) <= 0 <= float(figures["odd_even_delay_max_ps"])
 
 
 def test_post_script_fails_without_input(tmp_path):
@@ -240,3 +242,46 @@ def test_metastable_step_is_not_compared_with_the_transitions():
     assert sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12, marks)[12]
     with pytest.raises(MeasurementError):
         sweep.order_errors(SKEWS, rows, TRANSITIONS, 3e-12, marks[:5])
+
+
+# 1 ps steps, offset by half a step so that no stop lands on a transition
+FINE = [-100.5e-12 + 1e-12 * j for j in range(1400)]
+
+
+def parity_rows(odd_delay, even_delay):
+    """Bits of SAFFs that sample odd_delay (SAFF 1, 3, ...) or even_delay after their clock."""
+    delays = np.where(np.arange(31) % 2 == 0, odd_delay, even_delay)
+    return [[1 if TRANSITIONS[k] < skew + delays[k] else 0 for k in range(31)] for skew in FINE]
+
+
+@pytest.mark.parametrize("odd, even", [(50e-12, 45e-12), (45e-12, 50e-12)])
+def test_parity_step_found_with_its_sign(odd, even):
+    low, high = sweep.sampling_bounds(FINE, parity_rows(odd, even), TRANSITIONS)
+    step_low, step_high = sweep.parity_step(low, high)
+    assert step_low <= odd - even <= step_high
+    assert step_high - step_low < 2.5e-12
+
+
+def test_sampling_bounds_of_one_saff():
+    # transition 1 at 40 ps, a SAFF sampling 10 ps late: 1 from a stop of 30 ps on
+    low, high = sweep.sampling_bounds(FINE, parity_rows(10e-12, 10e-12), TRANSITIONS)
+    assert low[0] == pytest.approx(10e-12, abs=0.51e-12)
+    assert high[0] == pytest.approx(10e-12, abs=0.51e-12)
+    assert low[0] <= 10e-12 <= high[0]
+
+
+def test_sampling_bounds_garbled_input_fails():
+    rows = parity_rows(10e-12, 10e-12)
+    with pytest.raises(MeasurementError):
+        sweep.sampling_bounds(FINE[:-1], rows, TRANSITIONS)
+    with pytest.raises(MeasurementError):
+        sweep.sampling_bounds(FINE, [row[:-1] for row in rows], TRANSITIONS)
+    with pytest.raises(MeasurementError):
+        sweep.sampling_bounds(FINE, [[2] * 31] + rows[1:], TRANSITIONS)
+
+
+def test_parity_step_needs_both_bounds():
+    # the coarse sweep's first step reads 0 everywhere, so with only it no SAFF has a low bound
+    low, high = sweep.sampling_bounds(SKEWS[:1], ideal_rows()[:1], TRANSITIONS)
+    with pytest.raises(MeasurementError):
+        sweep.parity_step(low, high)

@@ -209,3 +209,30 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   sampling delay fitted to the whole sweep: the spread already seen at slow. Not mended: it stands
   on the pending list with the spread.
 
+- **CI stayed over its CPU aim on the slower host.** The clean-clone CI took 376 CPU minutes on
+  the 2.0 GHz Xeon host against about 150. A two-conversion copy of the typical sweep (72 ns,
+  extracted line, run by hand) took 6,460 Newton iterations on 1,252 accepted and 375 rejected
+  time points at reltol 1e-3 with trtol 1, and 10,506 iterations on 2,122 and 791 at the sweep's
+  reltol 5e-4 with trtol 0.5. Each iteration loads about 2,700 PSP devices in 34 ms, and device
+  evaluation is over 80 % of the run. The 52 ns before the first conversion hold about 625 of the
+  points and each conversion about 330, nearly all at the start, stop, tap and clock edges, so
+  neither a longer maximum step nor a shorter lead-in saves much. The extracted line holds 1,360
+  of the devices, because each two-finger device of the schematic extracts as two. The detector
+  bench's 123 runs spend most of their iterations at the clock edges, about 40 points an edge.
+  Fix, in part: the detector bench ends after edge 4's falling edge, where a gate left open would
+  recapture, and takes a 500 ps maximum step, 13 % fewer iterations (2,845 against 3,282 at slow
+  with mismatch sample 1, the same class, tap 29 5 ps later in 9.1 ns). What is left is set by the
+  32 whole-circuit conversions at three corners at the sweep's integration settings, about 200 CPU
+  minutes on this host, so the aim stands on the pending list as out of reach here.
+- **The spread of SAFF sampling delays is an odd/even step.** Each bit of a sweep bounds its
+  SAFF's sampling delay after the probed t/c crossing from one side, so each sweep gives every
+  SAFF an interval. Read from the 19 sweeps at hand (the last clean-clone CI's three and the
+  crossing sweeps, extracted), the intervals of the odd SAFFs (inp on t) always overlap one another
+  and so do those of the even ones (inp on c), while in 6 sweeps the odd SAFFs must sample 0.6 ps
+  to 3.1 ps later than the even ones at least (3.1 ps to 7.1 ps at ss 1.32 V 60 C) and in none
+  earlier. The single fitted sampling delay does not model this step, which put the ss 1.32 V
+  60 C conversion past the 3 ps guard. Which part of the tap buffer and SAFF makes the step, for
+  example the edge shapes with which the rising and falling pairs reach the input pair, has not
+  been shown. Not mended: the sweep's post script now prints the bounds
+  (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`), and the step stands on the pending list. The
+  sweep's INL and the dnl bench leave it out.
