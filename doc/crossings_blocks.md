@@ -31,7 +31,7 @@ Every SAFF still decides within its clock phase, and the stop tree's skew stays 
 difference between rising and falling taps, 3.0 ps to 4.6 ps here, is a systematic step between
 odd and even codes of about 0.1 LSB. The whole-circuit sweeps show such a step after the probed
 t/c crossing: the sweep's post script bounds how much later odd SAFFs sample than even ones
-(`odd_even_delay_min_ps`, `odd_even_delay_max_ps`), and in 6 of 19 sweeps the lower bound is
+(`odd_even_delay_min_ps`, `odd_even_delay_max_ps`), and in 6 of 20 sweeps the lower bound is
 above 0 (0.6 ps to 3.1 ps), in none the upper bound below 0. The tap aperture bench times the tap
 node rather than the t/c crossing, so it also holds the tap buffer's rise and fall difference, and
 its figures are not the same quantity. The step stands on the pending list

@@ -200,8 +200,10 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   cores, the sweeps at typical process and 1.32 V (0 C and 105 C) passed the bench's 50-minute
   limit and printed nothing. Fix: `benches/crossings.py --update` reruns only the points named and
   keeps the other rows, and the crossing configuration doubles every time-out. The first rerun, with
-  two cores free, passed the limit again at 45 CPU minutes; the second, beside the clean-clone CI,
-  had not ended at the last commit (pending).
+  two cores free, passed the limit again at 45 CPU minutes. The second, beside a clean-clone CI,
+  ended at 105 C but was stopped at 0 C, so the script wrote neither row. A third run at 0 C alone,
+  with up to three other runs on the machine, ended after about 80 minutes and is in the table
+  (class 0, 43.73 ps). The 105 C row still waits for a run of its own (pending).
 - **A crossing sweep disagreed with its probed transitions.** At slow process, 1.32 V and 60 C
   (a die next to the slow threshold, class 1 in the sweep and 2 in the detector bench) conversion
   12 read code 15 with the stop 4.3 ps past transition 16, beyond the 3 ps guard. SAFF 16 decided
@@ -226,7 +228,7 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   minutes on this host, so the aim stands on the pending list as out of reach here.
 - **The spread of SAFF sampling delays is an odd/even step.** Each bit of a sweep bounds its
   SAFF's sampling delay after the probed t/c crossing from one side, so each sweep gives every
-  SAFF an interval. Read from the 19 sweeps at hand (the last clean-clone CI's three and the
+  SAFF an interval. Read from the 20 sweeps at hand (the last clean-clone CI's three and the
   crossing sweeps, extracted), the intervals of the odd SAFFs (inp on t) always overlap one another
   and so do those of the even ones (inp on c), while in 6 sweeps the odd SAFFs must sample 0.6 ps
   to 3.1 ps later than the even ones at least (3.1 ps to 7.1 ps at ss 1.32 V 60 C) and in none
