@@ -199,7 +199,8 @@ first whole-circuit CI's figures.
      - Row ``lsb_typical`` on the extracted line (CI), and the crossing
        sweeps of ``doc/crossings.md`` (extracted): the slowest fast-class
        dies read 48.25 ps (typical process, 1.26 V, 0 C) and 48.81 ps (fast
-       process, 1.14 V, 60 C), 5.2 ps inside 54 ps.
+       process, 1.14 V, 60 C), 5.2 ps inside 54 ps. DR13's own die,
+       typical process at 1.32 V and 105 C, reads class 0 and 46.36 ps.
    * - DR14
      - The first transition lay at -1.31, -2.36 and -0.49 LSB, so code 0
        was missing at slow and the tester's window from -0.1 ns cut code 1.

@@ -45,20 +45,19 @@ Figures come from ngspice 45 with the kit's models. "Extracted" means the delay 
 simulated from its drawn layout (capacitance only) and every other block from its schematic.
 CI means the last clean-clone run of `.ci/run` (`signoff run signoff/anktdc.toml` and
 `signoff run signoff/delay_line.toml`), whose per-run figures are in
-`build/signoff/NAME/report.json`. Only the order check changed after it, and that change moves
-none of these figures. C stands for each corner in turn.
+`build/signoff/NAME/report.json`. C stands for each corner in turn.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| LSB at typical, slow, fast (detector sets the legs) | 36 ps to 44 ps at typical, 30 ps to 54 ps at each corner | 37.82, 47.44, 36.06 ps | CI, `sweep` (extracted) |
+| LSB at typical, slow, fast (detector sets the legs) | 36 ps to 44 ps at typical, 30 ps to 54 ps at each corner | 37.67, 47.37, 35.96 ps | CI, `sweep` (extracted) |
 | LSB at typical, slow, fast, class forced to typical | none (input to the spread goal) | 37.99, 60.83, 25.41 ps | CI, `sweep_forced` (extracted, reltol 1e-3) |
-| LSB spread with the detector against forced | at most 0.7 | 0.321 | CI, goal `lsb_spread_ratio` (extracted) |
+| LSB spread with the detector against forced | at most 0.7 | 0.322 | CI, goal `lsb_spread_ratio` (extracted) |
 | LSB stretch band at every corner | 34 ps to 48 ps | met at all three corners | CI, `sweep` (extracted) |
-| Endpoint INL at typical, slow, fast | ±1.5 LSB | 0.084, 0.070, 0.057 LSB | CI, `sweep` (extracted) |
-| First transition at typical, slow, fast | 0 to 2 LSB (project row) | 1.22, 1.33, 1.27 LSB | CI, `sweep` (extracted) |
+| Endpoint INL at typical, slow, fast | ±1.5 LSB | 0.080, 0.067, 0.059 LSB | CI, `sweep` (extracted) |
+| First transition at typical, slow, fast | 0 to 2 LSB (project row) | 1.28, 1.17, 1.26 LSB | CI, `sweep` (extracted) |
 | Code span at typical, slow, fast | 31 codes | 31, 31, 31 | CI, `sweep` (extracted) |
 | Conversions out of order at typical, slow, fast | 0 | 0, 0, 0 | CI, `sweep` (extracted) |
-| Conversions with q unsettled 1.0 ns after stop | 0 (project row) | 0, 0, 0 (one edge SAFF resolved late at slow) | CI, `sweep` (extracted) |
+| Conversions with q unsettled 1.0 ns after stop | 0 (project row) | 0, 0, 0 (three edge SAFFs resolved late at slow) | CI, `sweep` (extracted) |
 | Line alone, LSB at typical, slow, fast | 30 ps to 54 ps | 37.58, 47.13, 36.02 ps | CI, `signoff/delay_line.toml` bench `line` (extracted) |
 | DRC and LVS of the drawn line | zero errors, match | clean, match | CI, `signoff/delay_line.toml` |
 | Detector class error at typical, slow, fast | 0 | 0, 0, 0 | CI, `detector` (schematic) |
@@ -78,16 +77,15 @@ supply and temperature range, and at five dies next to a class threshold, are in
 tap buffer benches at two of those corners are in `doc/crossings_blocks.md` (schematic). One
 crossing, slow process at 1.32 V and 60 C, has an order error and stands on the pending list.
 
-The table's figures are from the clean-clone CI of the previous state, on the same circuit and
-layout, which took 31 minutes of wall time and 189 CPU minutes on an 8-core EPYC host (1860 s and
-11335 s printed by `.ci/run`). The clean-clone CI of this state starts the operating point with
-source stepping and runs the sweep at trtol 0.5. It ran on a 2.0 GHz Xeon host, where each run took
-about 2.5 times as long. It ended SIGNOFF OPEN on `signoff/anktdc.toml` (only pending rows open) and
-SIGNOFF PASS on `signoff/delay_line.toml`. Its sweep read 37.67, 47.37 and 35.96 ps at typical,
-slow and fast, with first transitions of 1.28, 1.17 and 1.26 LSB, span 31 and no order error
-(extracted). The forced runs, power, DNL yield and line bench read the same as the table.
-`.ci/run` printed 5142 s of wall time and 22584 s of CPU time (376 CPU minutes). That is over the
-160 CPU minutes aimed at, and stands on the pending list.
+The table's figures are from the clean-clone CI of this state, on a 2.0 GHz Xeon host with 8
+cores. It ended SIGNOFF OPEN on `signoff/anktdc.toml`, with only pending rows open, and SIGNOFF
+PASS on `signoff/delay_line.toml`. `.ci/run` printed 3952 s of wall time and 17417 s of CPU time
+(290 CPU minutes). Summed from its run folders, the sweep took 157 CPU minutes (46 to 60 a
+corner), dnl 55, detector 42 (123 runs), sweep_forced 15, the line bench 12 and power 10. That is
+over the 160 CPU minutes aimed at, and stands on the pending list. On this host the 32 whole-circuit
+conversions at three corners take most of it. The sweep also prints bounds on how much later odd
+SAFFs sample than even ones (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`). At the three
+named corners they are -5.46 to 22.90, -3.60 to 5.80 and -1.90 to 8.80 ps.
 
 ## Tools
 

@@ -33,7 +33,7 @@ A dash marks a figure that the bench does not print (the detector prints its cla
 | ff, 1.08 V, 105 C | 1 | 38.01 | 1.137 | 31 | 0 | `signoff sim benches/crossings.toml sweep --corner ff_1v08_105c --samples 0 -j 1 --out build/crossings/sweep-ff_1v08_105c` |
 | ff, 1.32 V, 105 C | 0 | 38.87 | 1.232 | 31 | 0 | `signoff sim benches/crossings.toml sweep --corner ff_1v32_105c --samples 0 -j 1 --out build/crossings/sweep-ff_1v32_105c` |
 | tt, 1.32 V, 0 C | 0 | 43.73 | 1.258 | 31 | 0 | `signoff sim benches/crossings.toml sweep --corner tt_1v32_0c --samples 0 -j 1 --out build/crossings/sweep-tt_1v32_0c` |
-| tt, 1.32 V, 105 C | run failed | - | - | - | - | `signoff sim benches/crossings.toml sweep --corner tt_1v32_105c --samples 0 -j 1 --out build/crossings/sweep-tt_1v32_105c` |
+| tt, 1.32 V, 105 C | 0 | 46.36 | 1.268 | 31 | 0 | `signoff sim benches/crossings.toml sweep --corner tt_1v32_105c --samples 0 -j 1 --out build/crossings/sweep-tt_1v32_105c` |
 | tt, 1.08 V, 0 C | 2 | 37.72 | 1.256 | 31 | 0 | `signoff sim benches/crossings.toml sweep --corner tt_1v08_0c --samples 0 -j 1 --out build/crossings/sweep-tt_1v08_0c` |
 | tt, 1.08 V, 105 C | 2 | 37.44 | 0.931 | 31 | 0 | `signoff sim benches/crossings.toml sweep --corner tt_1v08_105c --samples 0 -j 1 --out build/crossings/sweep-tt_1v08_105c` |
 | sf, 1.08 V, 105 C | 2 | 36.74 | 1.181 | 31 | 0 | `signoff sim benches/crossings.toml sweep --corner sf_1v08_105c --samples 0 -j 1 --out build/crossings/sweep-sf_1v08_105c` |

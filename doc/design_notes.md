@@ -203,7 +203,8 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   two cores free, passed the limit again at 45 CPU minutes. The second, beside a clean-clone CI,
   ended at 105 C but was stopped at 0 C, so the script wrote neither row. A third run at 0 C alone,
   with up to three other runs on the machine, ended after about 80 minutes and is in the table
-  (class 0, 43.73 ps). The 105 C row still waits for a run of its own (pending).
+  (class 0, 43.73 ps). A run at 105 C of its own, beside the next clean-clone CI, read class 0
+  and 46.36 ps, as its stopped predecessor had.
 - **A crossing sweep disagreed with its probed transitions.** At slow process, 1.32 V and 60 C
   (a die next to the slow threshold, class 1 in the sweep and 2 in the detector bench) conversion
   12 read code 15 with the stop 4.3 ps past transition 16, beyond the 3 ps guard. SAFF 16 decided
@@ -225,7 +226,10 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   recapture, and takes a 500 ps maximum step, 13 % fewer iterations (2,845 against 3,282 at slow
   with mismatch sample 1, the same class, tap 29 5 ps later in 9.1 ns). What is left is set by the
   32 whole-circuit conversions at three corners at the sweep's integration settings, about 200 CPU
-  minutes on this host, so the aim stands on the pending list as out of reach here.
+  minutes on this host, so the aim stands on the pending list as out of reach here. The
+  clean-clone CI of this change printed 290 CPU minutes and 3952 s of wall time (detector 42 CPU
+  minutes against 80, sweep 157 against 216). Part of that drop is the machine's load: the CI
+  before shared the cores with two crossing sweeps, this one with one.
 - **The spread of SAFF sampling delays is an odd/even step.** Each bit of a sweep bounds its
   SAFF's sampling delay after the probed t/c crossing from one side, so each sweep gives every
   SAFF an interval. Read from the 20 sweeps at hand (the last clean-clone CI's three and the
