@@ -225,8 +225,8 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   Fix, in part: the detector bench ends after edge 4's falling edge, where a gate left open would
   recapture, and takes a 500 ps maximum step, 13 % fewer iterations (2,845 against 3,282 at slow
   with mismatch sample 1, the same class, tap 29 5 ps later in 9.1 ns). What is left is set by the
-  32 whole-circuit conversions at three corners at the sweep's integration settings, about 200 CPU
-  minutes on this host, so the aim stands on the pending list as out of reach here. The
+  32 whole-circuit conversions at three corners at the sweep's integration settings, 157 to 216 CPU
+  minutes on this host in the last two CIs, so the aim stands on the pending list as out of reach here. The
   clean-clone CI of this change printed 290 CPU minutes and 3952 s of wall time (detector 42 CPU
   minutes against 80, sweep 157 against 216). Part of that drop is the machine's load: the CI
   before shared the cores with two crossing sweeps, this one with one.
