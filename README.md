@@ -85,7 +85,7 @@ corner), dnl 55, detector 42 (123 runs), sweep_forced 15, the line bench 12 and 
 over the 160 CPU minutes aimed at, and stands on the pending list. On this host the 32 whole-circuit
 conversions at three corners take most of it. The sweep also prints bounds on how much later odd
 SAFFs sample than even ones (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`). At the three
-named corners they are -5.46 to 22.90, -3.60 to 5.80 and -1.90 to 8.80 ps.
+named corners this CI read -5.46 to 22.90, -3.60 to 5.80 and -1.90 to 8.80 ps (extracted).
 
 ## Tools
 
