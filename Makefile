@@ -43,7 +43,7 @@ signoff: layout
 	signoff run $(LINE_CONFIG)
 
 # acceptance sweep at one corner (default typical)
-sweep: setup
+sweep: setup layout
 	signoff sim $(CONFIG) sweep --corner $(CORNER)
 
 # design bench: make design BENCH=chain CORNER=slow [TEMP=..] [SEED=n for mismatch]
@@ -59,7 +59,7 @@ design:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(DESIGN_DIR)/
 	{ head -n 1 $(DECK); \
 	  echo '.lib cornerMOSlv.lib $(MOS_LIB)'; \
-	  echo '.option seed=$(or $(SEED),1)'; \
+	  echo '.option seed=$(or $(SEED),1) klu'; \
 	  echo '.temp $(TEMP)'; \
 	  echo '.param vdd=$(VDD) expected_class=$(class_$(CORNER))'; \
 	  echo '.include sg13g2_stdcell.spice'; \

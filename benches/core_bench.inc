@@ -65,6 +65,6 @@ Xload27 q27 vddd vss flop_input
 Xload28 q28 vddd vss flop_input
 Xload29 q29 vddd vss flop_input
 Xload30 q30 vddd vss flop_input
-Xload_stop stop_out_q stop_out_qn stop_out vss vddd vddd vss sg13g2_dfrbp_1
+Xload_stop stop_out_q stop_out_qn stop_out stop_out_qn rst_pin vddd vss sg13g2_dfrbp_1
 Vss vss 0 0
 

@@ -30,22 +30,30 @@ Xclk_in clk_pin clk vdd 0 tdc_inbuf
 Xsequencer clk rst_n tap24 tap29 ovr_en ovr1 ovr0 launch pre_b cls1 cls0 en3 en3_b en4 en4_b vdd 0 tdc_sequencer
 Xline launch tap24 tap29 pre_b vdd 0 tdc_det_line
 
-* loads: enable gates of 33 delay cells, class pins into flops
-Cload_en3 en3 0 100f $ delay line enable load estimate
-Cload_en3_b en3_b 0 100f $ delay line enable load estimate
-Cload_en4 en4 0 100f $ delay line enable load estimate
-Cload_en4_b en4_b 0 100f $ delay line enable load estimate
+* enable loads of the drawn line
+* Extracted wiring plus the gate charge of 68 enable fingers at the fast corner, where it is largest
+* (benches/design/enable_gate.sp). The rails run side by side in pairs, so that part stays between them.
+Cload_en3 en3 0 583f $ 50 fF wiring, 533 fF NMOS gates
+Cload_en4 en4 0 661f $ 129 fF wiring, 533 fF NMOS gates
+Cload_en3_b en3_b 0 743f $ 55 fF wiring, 688 fF PMOS gates
+Cload_en4_b en4_b 0 821f $ 134 fF wiring, 688 fF PMOS gates
+Ccouple_en en3 en4 92f $ extracted, the two NMOS enable rails side by side
+Ccouple_en_b en3_b en4_b 92f $ extracted, the two PMOS enable rails side by side
+
+* class pins into flops
 Xload_cls1 load1 load1_n clk cls1 rst_n vdd 0 sg13g2_dfrbp_1
 Xload_cls0 load0 load0_n clk cls0 rst_n vdd 0 sg13g2_dfrbp_1
 
 * Direct Newton fails on this circuit's operating point and dynamic gmin stepping takes about
 * a fifth of the run; source stepping finds a point in fewer iterations.
-.option method=trap reltol=1e-3 trtol=1 noopiter gminsteps=0
-* A 500 ps maximum step moves tap 29 by 5 ps in 9.1 ns against 200 ps and saves a tenth of the run.
+* Each device of an RC stage holds a few femtocoulombs, below the default chgtol of 10 fC, so the
+* truncation check judged them by chgtol and tap 29 read 2.5 % to 3.1 % late against a 10 ps step.
+* A 2 fC chgtol keeps it within 0.5 % at the named corners.
+.option method=trap reltol=1e-3 trtol=1 chgtol=2e-15 noopiter gminsteps=0
 .tran 10p 51.5n 0 500p
 .control
 set num_threads=1
-save cls1 cls0 launch tap24 tap29 half expected
+save cls1 cls0 launch tap24 tap29 half expected xsequencer.capture_clk en3 en3_b en4 en4_b
 run
 
 let mid = v(half)[0]
@@ -79,5 +87,27 @@ echo "invalid = $&invalid"
 echo "class_read = $&class_read"
 echo "tap24_ns = $&tap24_ns"
 echo "tap29_ns = $&tap29_ns"
+
+* enable settling after the class decision
+* A leg has switched when its enable and the complement both swing by over half the supply. It has
+* settled when the later of the two last passes 90 % of its swing, counted from the capture clock
+* edge. A leg that stays put prints -1, so no limit on a settle time can pass it.
+meas tran decision when v(xsequencer.capture_clk)=$&mid rise=1
+foreach leg 3 4
+  meas tran true_begin find v(en{$leg}) at=$&decision
+  meas tran true_end find v(en{$leg}) at=51.3n
+  meas tran complement_begin find v(en{$leg}_b) at=$&decision
+  meas tran complement_end find v(en{$leg}_b) at=51.3n
+  let settle_ns = -1
+  let switched = (abs(true_end - true_begin) gt mid) * (abs(complement_end - complement_begin) gt mid)
+  if switched
+    let level = true_begin + 0.9 * (true_end - true_begin)
+    meas tran true_settled when v(en{$leg})=$&level cross=last
+    let level = complement_begin + 0.9 * (complement_end - complement_begin)
+    meas tran complement_settled when v(en{$leg}_b)=$&level cross=last
+    let settle_ns = (max(true_settled, complement_settled) - decision) * 1e9
+  end
+  echo "en{$leg}_settle_ns = $&settle_ns"
+end
 .endc
 .end

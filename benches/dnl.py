@@ -5,10 +5,12 @@ Two short ngspice runs a sample, both on the sample's seed:
 - transitions.sp: the converter with its class forced, one start edge and, after the edge
   has left tap 31, one stop edge. Each tap buffer's true/complement crossing, its
   differential slope there, and each SAFF's stop-tree clock arrival are probed.
-- offsets.sp: 31 separate SAFFs on one clock. In each step their inputs swap as a tap's do,
-  with the mean probed slope, crossing a little earlier than in the step before; q is read
-  late in each step. The step at which a SAFF turns to 1 is how far ahead of the common
-  sampling instant its input must cross: its timing offset, which moves its transition.
+- offsets.sp: 31 separate SAFFs clocked as in the macro, by a copy of the stop input buffer and
+  tree from one edge, four SAFFs a leaf. Each SAFF's inputs come from its own copy of the tap
+  buffer's output inverters, loaded with the line's wiring, whose inputs swap in each step at the
+  tap slope and a little earlier than in the step before; q is read late in each step. Each
+  step's lead is measured at the SAFF's own pins against its own leaf clock, and the lead at
+  which a SAFF turns to 1 is its timing offset, which moves its transition.
 
 The offsets come from separate SAFFs because the macro's own SAFFs cannot be stepped without
 disturbing the taps. Their devices are drawn independently of the macro's in either case, so
@@ -30,32 +32,75 @@ from tdcmeas import linearity, offsets, probes  # noqa: E402
 TAPS = probes.TAPS
 PERIOD = 0.7e-9  # a step a clock period; the SAFF decides within its 330 ps of clock high
 FIRST_EDGE = 1e-9
-# Time from the clock's mid-point to the input crossing at which a SAFF of this bench turns
-# over, with no mismatch, read from this bench's offsets deck in 5 ps steps (schematic): the
-# staircase is centred on it.
-SAMPLING_DELAY = {"typical": 34e-12, "slow": 46.5e-12, "fast": 24e-12}
+# Time from a leaf clock's mid-point to the input crossing at which a SAFF of this bench turns
+# over, with no mismatch, and the delay of the tap output copies from their input's mid-point
+# to the crossing at their outputs, both read from this bench's nominal offsets deck (schematic
+# SAFFs and tree): the staircase is centred on them.
+SAMPLING_DELAY = {"typical": 44.9e-12, "slow": 69.4e-12, "fast": 29.9e-12}
+TAP_OUTPUT_DELAY = {"typical": 31.1e-12, "slow": 49.2e-12, "fast": 21.6e-12}
 # How far ahead of that instant the inputs cross: 2 ps a step (0.04 LSB at slow) within 14 ps,
 # coarser beyond. A static staircase at mid-supply was tried first: at slow some SAFFs did not
 # decide within a clock phase, and about one SAFF a sample read the same from -85 mV to +115 mV.
 LEADS = np.r_[-40e-12, -30e-12, -20e-12, np.arange(-14e-12, 14e-12 + 1e-15, 2e-12), 20e-12, 30e-12, 40e-12]
-SAMPLE_AT = 0.9  # q read 0.9 period after each rising clock edge
+SAMPLE_AT = 0.9  # q read 0.9 period after each rising leaf clock
+WINDOW = 0.15  # each step's input crossing is searched from this share of a period before its leaf clock
 SLOPE_SPAN = 2e-12
 LIMIT_LSB = 0.6
 PARENTS = ["tdc_converter", "tdc_saff_array"]
 CLASS_CODE = {"0": (0, 0), "1": (1, 0), "2": (1, 1)}
+TAP_BUFFER = ROOT / "cells" / "tdc_tap_buffer.spice"
+TAP_OUTPUTS = ("XMN2", "XMP2", "XMN4", "XMP4")
+TAP_OUTPUT_PORTS = ("x", "y", "t", "c", "vdd", "vss")
 
 
-def input_swaps(ramp, delay, rising):
-    """PWL of one SAFF input: in step i it swaps across ramp seconds, crossing mid-supply at
-    delay - LEADS[i] after the clock edge, and swaps back while the clock is low."""
+def input_swaps(ramp, delay, rising, clock=FIRST_EDGE):
+    """PWL of one input: in step i it swaps across ramp seconds, crossing mid-supply at
+    delay - LEADS[i] after the step's clock edge (the first at clock), and swaps back while the
+    clock is low."""
     low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
     points = [(0.0, low)]
     for index, lead in enumerate(LEADS):
-        edge = FIRST_EDGE + index * PERIOD
+        edge = clock + index * PERIOD
         cross = edge + delay - lead
         back = edge + 0.6 * PERIOD
         points += [(cross - ramp / 2, low), (cross + ramp / 2, high), (back, high), (back + 100e-12, low)]
     return " ".join(f"{time:.5e} {value}" for time, value in points)
+
+
+def tap_output_cell():
+    """Subcircuit of the tap buffer's two output inverters, copied from the cell file so that a
+    change of their sizes follows."""
+    found = {}
+    for line in TAP_BUFFER.read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0] in TAP_OUTPUTS:
+            found[fields[0]] = fields
+    missing = [name for name in TAP_OUTPUTS if name not in found]
+    if missing:
+        sys.exit(f"{TAP_BUFFER} has no {', '.join(missing)}")
+    for name, fields in found.items():
+        if len(fields) < 6 or not set(fields[1:5]) <= set(TAP_OUTPUT_PORTS):
+            sys.exit(f"{name} in {TAP_BUFFER} is not an output inverter device on {TAP_OUTPUT_PORTS}")
+    return [
+        f".subckt dnl_tap_output {' '.join(TAP_OUTPUT_PORTS)}",
+        *[" ".join(found[name]) for name in TAP_OUTPUTS],
+        ".ends dnl_tap_output",
+    ]
+
+
+def tap_wiring(netlist):
+    """Capacitance of the line's wiring on t and c of each tap to ground and between the two,
+    from the netlist that signoff simulates (none on the schematic)."""
+    wiring = []
+    try:
+        for k in range(1, TAPS + 1):
+            coupling = probes.wire_capacitance(netlist, "tdc_delay_line", f"t{k}", f"c{k}")
+            true = probes.wire_capacitance(netlist, "tdc_delay_line", f"t{k}") - coupling
+            complement = probes.wire_capacitance(netlist, "tdc_delay_line", f"c{k}") - coupling
+            wiring.append((true, complement, coupling))
+    except (OSError, linearity.MeasurementError) as error:
+        sys.exit(f"cannot read the line's wiring: {error}")
+    return wiring
 
 
 def preamble(title, header, netlist, parents=()):
@@ -127,30 +172,82 @@ def transitions_deck(header, netlist, ovr1, ovr0):
     return "\n".join(lines) + "\n"
 
 
-def offsets_deck(header, netlist, ramp, delay):
-    end = FIRST_EDGE + len(LEADS) * PERIOD
+def offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring):
+    end = clock + len(LEADS) * PERIOD
+    centre = int(np.argmin(np.abs(LEADS)))
+    saffs = []
+    for k in range(1, TAPS + 1):
+        true, complement, coupling = wiring[k - 1]
+        leaf = (k - 1) // 4
+        # odd taps rise and SAFF inp is t, even taps fall and inp is c, as in the array
+        x, y, inp, inn = ("fall", "rise", f"t{k}", f"c{k}") if k % 2 else ("rise", "fall", f"c{k}", f"t{k}")
+        saffs += [
+            f"Xtap{k} {x} {y} t{k} c{k} vdd 0 dnl_tap_output",
+            f"Cwt{k} t{k} 0 {true:.4e}",
+            f"Cwc{k} c{k} 0 {complement:.4e}",
+            f"Cwtc{k} t{k} c{k} {coupling:.4e}",
+            f"Xoffset{k} ck{leaf} {inp} {inn} qo{k} qob{k} vdd 0 tdc_saff",
+        ]
     lines = [
         *preamble("anktdc dnl sample, SAFF timing offsets on a staircase", header, netlist),
-        "* 31 SAFFs on one clock, a source with 40 ps edges whose mid-point is the step's edge:",
-        "* one kit buffer on all 31 SAFFs rose over about 400 ps at slow and fired none of them.",
-        f"Vclk clk_off 0 pulse(0 {{vdd}} {FIRST_EDGE - 20e-12:.4e} 40p 40p {PERIOD / 2 - 40e-12:.4e} {PERIOD:.4e})",
-        f"Vplus plus 0 pwl({input_swaps(ramp, delay, True)})",
-        f"Vminus minus 0 pwl({input_swaps(ramp, delay, False)})",
-        *[f"Xoffset{k} clk_off plus minus qo{k} qob{k} vdd 0 tdc_saff" for k in range(1, TAPS + 1)],
+        *tap_output_cell(),
+        "",
+        "* stop edge into copies of the input buffer and the stop tree, four SAFF clocks a leaf",
+        f"Vstop stop_pin 0 pulse(0 {{vdd}} {FIRST_EDGE - 20e-12:.4e} 40p 40p {PERIOD / 2 - 40e-12:.4e} {PERIOD:.4e})",
+        "Xbuf_stop stop_pin stop_i vdd 0 tdc_inbuf",
+        "Xtree stop_i ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stop_out vdd 0 tdc_stop_tree",
+        "",
+        "* Every SAFF has its own tap output inverters, so its kickback meets their output",
+        "* resistance and the line's wiring. Only the inverters' inputs are shared ideal sources.",
+        f"Vrise rise 0 pwl({input_swaps(ramp, sampling - output_delay, True, clock)})",
+        f"Vfall fall 0 pwl({input_swaps(ramp, sampling - output_delay, False, clock)})",
+        *saffs,
         "",
         ".option method=trap reltol=1e-3 trtol=1",
         f".tran 10p {end:.4e}",
         ".control",
         "set num_threads=1",
-        "save " + " ".join(f"qo{k}" for k in range(1, TAPS + 1)),
+        "save half " + " ".join(f"ck{leaf}" for leaf in range(8)) + " "
+        + " ".join(f"t{k} c{k} qo{k}" for k in range(1, TAPS + 1)),
         "run",
+        "let mid = v(half)[0]",
+        "let low = 0.2 * mid",
+        "let high = 1.8 * mid",
+        "let leaf = 0",
+        "while leaf < 8",
+        f"  meas tran t_leaf_rise trig v(ck$&leaf) val=$&low rise=1 td={FIRST_EDGE - 100e-12:.4e}"
+        f" targ v(ck$&leaf) val=$&high rise=1 td={FIRST_EDGE - 100e-12:.4e}",
+        '  echo "probe leaf_rise $&leaf $&t_leaf_rise"',
+        "  let leaf = leaf + 1",
+        "end",
         "let k = 1",
         f"while k < {TAPS + 1}",
+        "  let leaf = floor((k - 1) / 4)",
         "  let i = 0",
         f"  while i < {len(LEADS)}",
-        f"    let at = {FIRST_EDGE:.4e} + (i + {SAMPLE_AT}) * {PERIOD:.4e}",
+        "    * A failed measure keeps its last value in a loop, so each starts from -1, which",
+        "    * lands the lead far outside a period and fails the sample.",
+        "    let t_leaf = -1",
+        "    let t_cross = -1",
+        f"    let edge = {FIRST_EDGE:.4e} + i * {PERIOD:.4e}",
+        "    meas tran t_leaf when v(ck$&leaf)=$&mid rise=1 from=$&edge",
+        f"    let start = t_leaf - {WINDOW * PERIOD:.4e}",
+        "    meas tran t_cross when v(t$&k)=v(c$&k) cross=1 from=$&start",
+        f"    let lead = t_leaf + {sampling:.4e} - t_cross",
+        f"    let at = t_leaf + {SAMPLE_AT} * {PERIOD:.4e}",
         "    meas tran q_at find v(qo$&k) at=$&at",
+        '    echo "probe lead $&k $&i $&lead"',
+        '    echo "probe cross $&k $&i $&t_cross"',
         '    echo "probe q $&k $&i $&q_at"',
+        f"    if i eq {centre}",
+        "      let difference = v(t$&k) - v(c$&k)",
+        f"      let before = t_cross - {SLOPE_SPAN / 2:.3e}",
+        f"      let after = t_cross + {SLOPE_SPAN / 2:.3e}",
+        "      meas tran v_before find difference at=$&before",
+        "      meas tran v_after find difference at=$&after",
+        f"      let slope = abs(v_after - v_before) / {SLOPE_SPAN:.3e}",
+        '      echo "probe slope $&k $&slope"',
+        "    end",
         "    let i = i + 1",
         "  end",
         "  let k = k + 1",
@@ -190,16 +287,40 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     if corner not in SAMPLING_DELAY:
         sys.exit(f"the dnl bench's staircase is centred for {sorted(SAMPLING_DELAY)} only, not {corner}")
-    delay = SAMPLING_DELAY[corner]
-    _, indexed = simulate(folder, "offsets", offsets_deck(header, netlist, ramp, delay))
-    q_levels = [probes.series(indexed, "q", [(k, i) for i in range(len(LEADS))]) for k in range(1, TAPS + 1)]
-    leads = offsets.staircase_thresholds(q_levels, LEADS, vdd)
+    sampling, output_delay = SAMPLING_DELAY[corner], TAP_OUTPUT_DELAY[corner]
+
+    # the copied tree's first leaf edge is expected where the macro's leaves rose after its stop pin
+    arrivals = probes.series(indexed, "clock", [(0, k) for k in range(1, TAPS + 1)])
+    clock = FIRST_EDGE + float(np.mean(arrivals)) - probes.series(indexed, "off", [0])[0]
+    wiring = tap_wiring(netlist)
+    _, indexed = simulate(folder, "offsets", offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring))
+    steps = [[(k, i) for i in range(len(LEADS))] for k in range(1, TAPS + 1)]
+    q_levels = [probes.series(indexed, "q", keys) for keys in steps]
+    lead_levels = np.array([probes.series(indexed, "lead", keys) for keys in steps])
+    crossings = np.array([probes.series(indexed, "cross", keys) for keys in steps])
+    if np.any(np.abs(lead_levels) > PERIOD / 2):
+        sys.exit("an input crossing or a leaf clock was not found in its step; see offsets.log")
+    leads = offsets.measured_thresholds(q_levels, lead_levels, vdd)
     worst = offsets.worst_dnl(transitions, leads)
+    scheduled = clock + np.arange(len(LEADS)) * PERIOD + sampling - output_delay - LEADS
+    tap_ramp = 2 * vdd / float(np.mean(probes.series(indexed, "slope", range(1, TAPS + 1))))
+    leaf_rise = probes.series(indexed, "leaf_rise", range(8))
+    odd, even = leads[0::2], leads[1::2]
 
     print(f"lsb_ps = {linearity.lsb(transitions) * 1e12:.3f}")
     print(f"input_ramp_ps = {ramp * 1e12:.2f}")
+    print(f"tap_ramp_ps = {tap_ramp * 1e12:.2f}")
+    print(f"tap_output_delay_ps = {float(np.mean(crossings - scheduled)) * 1e12:.2f}")
+    print(f"tap_wiring_ff = {float(np.mean(np.sum(wiring, axis=1))) * 1e15:.3f}")
+    print(f"clock_delay_ps = {(clock - FIRST_EDGE) * 1e12:.2f}")
+    print(f"leaf_rise_ps = {float(np.mean(leaf_rise)) * 1e12:.2f}")
     print(f"offset_mean_ps = {np.mean(leads) * 1e12:.3f}")
     print(f"offset_sigma_ps = {np.std(leads) * 1e12:.3f}")
+    print(f"offset_odd_mean_ps = {np.mean(odd) * 1e12:.3f}")
+    print(f"offset_even_mean_ps = {np.mean(even) * 1e12:.3f}")
+    print(f"offset_odd_spread_ps = {np.ptp(odd) * 1e12:.3f}")
+    print(f"offset_even_spread_ps = {np.ptp(even) * 1e12:.3f}")
+    print("offsets by SAFF, ps: " + " ".join(f"{lead * 1e12:.2f}" for lead in leads))
     print(f"dnl_worst_lsb = {worst:.4f}")
     print(f"pass = {int(worst <= LIMIT_LSB)}")
 

@@ -2,10 +2,10 @@
 """Sweep figures from the probes and q bits that sweep.sp leaves in its run folder.
 
 Every conversion j is probed on its own: its start and stop pin edges, each tap buffer's
-crossing, each SAFF's clock arrival, and q 1.0 ns after stop. LSB and INL come from the
-transitions averaged over the conversions; each conversion's code is checked against its own
-transitions. The bits also bound how much later odd SAFFs sample than even ones. With --forced
-only the LSB is printed, from every conversion but the first after idle, whose edge runs slow.
+crossing, each SAFF's clock arrival, and q 1.0 ns after stop. Each code is checked against the
+transitions of its own conversion, and the bits bound how much later odd SAFFs sample than even
+ones. LSB and INL come from the accurate transient's conversions after the first after idle,
+whose edge runs slow. With --lsb-only the deck has one transient and only its LSB is printed.
 """
 
 import argparse
@@ -22,19 +22,35 @@ from tdcmeas import linearity, probes, sweep  # noqa: E402
 GUARD = 3e-12
 
 
-def main(folder, forced):
-    _, indexed = probes.read_probes(folder / "run.log")
-    steps = sorted(indexed.get("skew", {}))
+def conversions(indexed, tag=""):
+    steps = sorted(indexed.get("skew" + tag, {}))
     if not steps or steps != list(range(len(steps))):
-        raise linearity.MeasurementError("sweep steps missing or out of order")
-    table = probes.conversion_transitions(indexed, len(steps))
+        raise linearity.MeasurementError(f"conversions of skew{tag} missing or out of order")
+    return steps
 
-    if forced:
-        if len(steps) < 2:
-            raise linearity.MeasurementError("the forced run needs a conversion after the first")
-        print(f"lsb_ps = {linearity.lsb(table[1:].mean(axis=0)) * 1e12:.3f}")
-        print(f"lsb_first_ps = {linearity.lsb(table[0]) * 1e12:.3f}")
+
+def delays(indexed, tag=""):
+    """Transitions averaged over the conversions after the first; LSB of each printed."""
+    table = probes.conversion_transitions(indexed, len(conversions(indexed, tag)), tag)
+    if len(table) < 2:
+        raise linearity.MeasurementError("the LSB needs a conversion after the first")
+    transitions = table[1:].mean(axis=0)
+    print(f"lsb_ps = {linearity.lsb(transitions) * 1e12:.3f}")
+    print(f"lsb_first_ps = {linearity.lsb(table[0]) * 1e12:.3f}")
+    return transitions
+
+
+def main(folder, lsb_only):
+    _, indexed = probes.read_probes(folder / "run.log")
+    if lsb_only:
+        delays(indexed)
         return
+
+    accurate = delays(indexed, "_fine")
+    print(f"inl_lsb = {abs(linearity.worst(linearity.endpoint_inl(accurate))):.4f}")
+    print(f"dnl_lsb = {abs(linearity.worst(linearity.dnl(accurate))):.4f}")
+    steps = conversions(indexed)
+    table = probes.conversion_transitions(indexed, len(steps))
 
     skews = list(probes.series(indexed, "skew", steps))
     samples = probes.series(indexed, "sample", steps)
@@ -50,11 +66,8 @@ def main(folder, forced):
     step_low, step_high = sweep.parity_step(*sweep.sampling_bounds(skews, rows, table))
     each = np.array([linearity.lsb(row) for row in table])
 
-    print(f"lsb_ps = {step * 1e12:.3f}")
-    print(f"lsb_first_ps = {each[0] * 1e12:.3f}")
+    print(f"lsb_codes_ps = {step * 1e12:.3f}")
     print(f"lsb_conversion_spread_ps = {(each.max() - each.min()) * 1e12:.3f}")
-    print(f"inl_lsb = {abs(linearity.worst(linearity.endpoint_inl(transitions))):.4f}")
-    print(f"dnl_lsb = {abs(linearity.worst(linearity.dnl(transitions))):.4f}")
     print(f"sampling_delay_ps = {delay * 1e12:.2f}")
     print(f"odd_even_delay_min_ps = {step_low * 1e12:.2f}")
     print(f"odd_even_delay_max_ps = {step_high * 1e12:.2f}")
@@ -68,6 +81,6 @@ def main(folder, forced):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("--forced", action="store_true", help="LSB only, first conversion left out")
+    parser.add_argument("--lsb-only", action="store_true", help="one transient, LSB only")
     arguments = parser.parse_args()
-    main(Path(os.environ.get("SIGNOFF_DIR", ".")), arguments.forced)
+    main(Path(os.environ.get("SIGNOFF_DIR", ".")), arguments.lsb_only)

@@ -42,11 +42,14 @@ Xoverride1 cls1 raw1 ovr1 ovr_en vdd vss sg13g2_mux2_1
 Xoverride0 cls0 raw0 ovr0 ovr_en vdd vss sg13g2_mux2_1
 
 * leg decoder
+* Each complement is buffered from the decoder node, not inverted from its true enable, so it
+* does not wait for the true rail's slow edge. Chained inv_2 left en4_b 2.5 ns short of settled
+* at the 4.0-cycle read at slow.
 Xdecode3 neither cls1 cls0 vdd vss sg13g2_nor2_1
-Xdrive3 en3 neither vdd vss sg13g2_inv_2
-Xdrive3_b en3_b en3 vdd vss sg13g2_inv_2
+Xdrive3 en3 neither vdd vss sg13g2_inv_4 $ 0.6 pF of line wiring and NMOS enable gates
+Xdrive3_b en3_b neither vdd vss sg13g2_buf_4 $ 0.7 pF of line wiring and PMOS enable gates
 Xdecode4 both_n cls1 cls0 vdd vss sg13g2_nand2_1
-Xdrive4 en4 both_n vdd vss sg13g2_inv_2
-Xdrive4_b en4_b en4 vdd vss sg13g2_inv_2
+Xdrive4 en4 both_n vdd vss sg13g2_inv_4 $ 0.7 pF of line wiring and NMOS enable gates
+Xdrive4_b en4_b both_n vdd vss sg13g2_buf_4 $ 0.8 pF of line wiring and PMOS enable gates
 
 .ends tdc_sequencer

@@ -57,8 +57,8 @@ Cw_ck6 ck6 vss 9f $ wire estimate
 Cw_ck7 ck7 vss 9f $ wire estimate
 
 * stop_out buffer, first stage loads ck7 like one SAFF clock
-XMN5 so ck7 vss vss sg13_lv_nmos w=1u l=0.13u $ input matched to a SAFF clock pin
-XMP5 so ck7 vdd vdd sg13_lv_pmos w=2u l=0.13u $ input matched to a SAFF clock pin
+XMN5 so ck7 vss vss sg13_lv_nmos w=1.35u l=0.13u $ with XMP5, the 4.04 um of gate of a SAFF clock pin
+XMP5 so ck7 vdd vdd sg13_lv_pmos w=2.7u l=0.13u $ 2x NMOS, equal edges
 XMN6 stop_out so vss vss sg13_lv_nmos w=1u l=0.13u $ flip-flop clock and 10 fF of wire
 XMP6 stop_out so vdd vdd sg13_lv_pmos w=2u l=0.13u $ flip-flop clock and 10 fF of wire
 

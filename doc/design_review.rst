@@ -238,3 +238,97 @@ first whole-circuit CI's figures.
        every 2 ps. The whole-circuit decks start their operating point with
        source stepping, which took a fifth of each run before.
      - The CPU time that ``.ci/run`` prints (pending, ``ci_time``).
+
+Review of the drawn line
+------------------------
+
+Eight cases found after the line was drawn and extracted. DR18 to DR20 come
+from runs of the landed decks at the corners named, DR21 to DR25 from
+reading the cells, benches, configurations and run folders against one
+another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - The detector bench read tap 29 2.5 % to 3.1 % late against a 10 ps
+       maximum step, so at tt 1.32 V 105 C, ss 1.32 V 60 C and sf 1.32 V
+       60 C it read one class slower than the whole sweep.
+     - high
+     - chgtol 2 fC in the detector deck, since each RC stage holds only a
+       few femtocoulombs (reltol 1e-3, trtol 1 and the 500 ps step kept).
+     - ``detector`` against the same deck at a 10 ps maximum step
+       (schematic): +0.24 %, +0.44 % and +0.04 % at typical, slow and
+       fast, +0.24 % at tt 1.32 V 105 C. The crossing table's 17 detector
+       points all give the sweep's class.
+   * - DR19
+     - The line bench's 33 SAFF loads took their clock from the undriven
+       net ``vss``, which sat at 0.555 V, and the operating point needed
+       ngspice's transient fallback.
+     - medium
+     - The load clocks are tied low by their own source.
+     - ``line`` at typical, slow and fast in CI (extracted): the operating
+       point converges by gmin stepping and sign-off prints no fallback
+       note for any run.
+   * - DR20
+     - A clean-clone CI took 178 CPU minutes on an 8-core EPYC host, too
+       long for a 2-core machine once the model, engine and flow are in.
+     - high
+     - KLU in every deck, the sweep's 32 steps at reltol 1e-3 and trtol 1
+       with LSB and INL from a three-conversion transient at the accurate
+       settings in the same deck, two conversions for the forced run and
+       the power figure from the second of two conversions.
+     - The CPU time that ``.ci/run`` prints, with each bench's share in
+       the README.
+   * - DR21
+     - The tap buffer's first-stage PMOS was 0.68 um against a 0.6 um NMOS,
+       so t and c crossed 64 mV lower on falling taps than on rising ones
+       at typical.
+     - medium
+     - XMP1 and the layout's ``p1`` at 0.59 um, which levels the crossings
+       within 3 mV at typical (12 mV at ss 1.08 V 0 C, 52 mV at ff 1.08 V
+       105 C).
+     - ``tap_crossing`` and ``tap_aperture`` at typical and both crossing
+       corners (schematic), the sweep's odd/even bounds in CI and the
+       ss 1.32 V 60 C crossing sweep (extracted). The odd/even step stays
+       (pending, ``saff_sampling_spread``).
+   * - DR22
+     - The detector bench loaded each enable with 100 fF, and nothing
+       showed the legs switched by the 4.0-cycle read. With the line's
+       load, en4_b settled 2.5 ns after that read at slow.
+     - medium
+     - Enable loads from the extraction plus the gate charge of 68 enable
+       fingers. The decoder drives each true enable with ``sg13g2_inv_4``
+       and buffers each complement from its own node with
+       ``sg13g2_buf_4``.
+     - ``detector`` at each named corner prints ``en3_settle_ns`` and
+       ``en4_settle_ns`` (-1 where the leg stays put): en4 2.66 ns after
+       capture at slow, en3 1.33 ns at fast (schematic).
+   * - DR23
+     - The stop_out buffer's input was 3.0 um of gate against the 4.04 um
+       of a SAFF clock pin, so leaf ck7 ran lighter than the others.
+     - low
+     - 1.35 um / 2.7 um.
+     - ``stop_tree`` at typical (schematic): leaf skew 0.37 ps, was
+       0.51 ps.
+   * - DR24
+     - The whole-circuit benches' toggle flop on stop_out had D tied to
+       vss, the tap aperture texts said 3 legs where the slow point runs
+       4, and the ``span`` row said every code is seen where its figure is
+       the highest minus the lowest code.
+     - low
+     - D on Q_N with reset from the macro's reset pin, the texts say what
+       runs.
+     - Reading.
+   * - DR25
+     - The dnl bench's offsets deck clocked all 31 SAFFs from one ideal
+       40 ps edge and drove their inputs from two shared ideal sources.
+     - medium
+     - DNLFIX
+     - DNLCOVER

@@ -15,7 +15,7 @@ set W_PIN  2.36   ;# delay cell XMP1..XMP4, input PMOS at the output
 set W_PEN  13.22  ;# delay cell XEP1..XEP4, PMOS enable at vdd
 # tap buffer, one finger each: first inverter (n1 p1), t inverter (n2 p2),
 # always-on pass gate (n3 p3), c inverter (n4 p4)
-array set W_TAP {n1 0.6 p1 0.68 n2 0.6 p2 0.9 n3 0.3 p3 0.45 n4 0.6 p4 0.9}
+array set W_TAP {n1 0.6 p1 0.59 n2 0.6 p2 0.9 n3 0.3 p3 0.45 n4 0.6 p4 0.9}
 
 # ---------------------------------------------------------------------------------------------
 # Spacings of the floor plan in um (kit rules plus margin)

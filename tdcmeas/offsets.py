@@ -72,3 +72,13 @@ def staircase_thresholds(q_levels, levels, high):
             raise MeasurementError("a SAFF q is between levels away from its threshold")
         thresholds.append(steps[index])
     return np.array(thresholds)
+
+
+def measured_thresholds(q_levels, lead_levels, high):
+    """Thresholds as staircase_thresholds gives them, each SAFF on the leads measured at its own
+    pins in each step (a row a SAFF) in place of one staircase for all."""
+    table = np.asarray(lead_levels, dtype=float)
+    q_table = np.asarray(q_levels, dtype=float)
+    if table.ndim != 2 or table.shape != q_table.shape:
+        raise MeasurementError("measured leads and sampled q levels do not pair up")
+    return np.array([staircase_thresholds(q_table[k:k + 1], table[k], high)[0] for k in range(len(table))])

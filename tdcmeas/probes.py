@@ -1,4 +1,5 @@
-"""Readers for what the benches write: probe lines in the log and sampled q bits."""
+"""Readers for what the benches write (probe lines in the log, sampled q bits) and for the
+wiring capacitance in a netlist."""
 
 import re
 
@@ -6,6 +7,8 @@ import numpy as np
 
 from .linearity import MeasurementError
 
+SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 PROBE = re.compile(r"^probe\s+(\w+)\s+(.*)$")
 TAPS = 31
 
@@ -56,16 +59,17 @@ def undecided(volts, high):
     return (level > 0.2) & (level < 0.8)
 
 
-def conversion_transitions(indexed, conversions):
+def conversion_transitions(indexed, conversions, tag=""):
     """Transition times of every conversion j: a row of T_k for k = 1..31, each taken as
-    (tap_jk - start_j) - (clock_jk - stop_j) from the start and stop pin edges of conversion j."""
-    starts = series(indexed, "on", range(conversions))
-    stops = series(indexed, "off", range(conversions))
+    (tap_jk - start_j) - (clock_jk - stop_j) from the start and stop pin edges of conversion j.
+    A tag picks the probes of another transient in the same log (on_fine, tap_fine, ...)."""
+    starts = series(indexed, "on" + tag, range(conversions))
+    stops = series(indexed, "off" + tag, range(conversions))
     table = np.empty((conversions, TAPS))
     for j in range(conversions):
         keys = [(j, k) for k in range(1, TAPS + 1)]
-        taps = series(indexed, "tap", keys) - starts[j]
-        clocks = series(indexed, "clock", keys) - stops[j]
+        taps = series(indexed, "tap" + tag, keys) - starts[j]
+        clocks = series(indexed, "clock" + tag, keys) - stops[j]
         table[j] = taps - clocks
     return table
 
@@ -92,3 +96,38 @@ def read_bits(path, sample_times):
             raise MeasurementError(f"a q bit is between levels at {sample}")
         rows.append([int(value > supply / 2) for value in bits[index]])
     return rows, float(supply)
+
+
+def spice_value(text):
+    """A SPICE number with an optional scale suffix (2.1e-16, 9.5f, 1meg); anything else fails."""
+    match = SPICE_VALUE.match(text)
+    if not match:
+        raise MeasurementError(f"not a SPICE value: {text!r}")
+    number, suffix = match.groups()
+    return float(number) * SCALE[suffix.lower() if suffix else None]
+
+
+def wire_capacitance(path, cell, net, other=None):
+    """Sum of the capacitors in subcircuit cell of a netlist from net to other, or from net to
+    every node when other is None. A cell that is missing or defined twice fails, and so does a
+    capacitor line other than a name, two nodes and a value."""
+    total, inside, seen = 0.0, False, 0
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt" and len(fields) > 1 and fields[1] == cell:
+                inside, seen = True, seen + 1
+            elif keyword == ".ends":
+                inside = False
+            elif inside and keyword.startswith("c"):
+                if len(fields) != 4:
+                    raise MeasurementError(f"unparsed capacitor: {line.strip()!r}")
+                ends = fields[1:3]
+                if net in ends and (other is None or (other in ends and net != other)):
+                    total += spice_value(fields[3])
+    if seen != 1:
+        raise MeasurementError(f"subcircuit {cell} found {seen} times in {path}")
+    return total

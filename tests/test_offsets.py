@@ -113,3 +113,21 @@ def test_staircase_garbled_samples_fail():
         offsets.staircase_thresholds([row[:-1] for row in q_rows([0.0])], STAIR, 1.08)
     with pytest.raises(MeasurementError):
         offsets.staircase_thresholds([[float("nan")] * STAIR.size], STAIR, 1.08)
+
+
+def test_measured_thresholds_use_each_saffs_own_leads():
+    rows = q_rows([-31e-3, 16e-3])
+    own = np.array([STAIR + 5e-3, STAIR - 2e-3])
+    found = offsets.measured_thresholds(rows, own, 1.08)
+    assert found[0] == pytest.approx(-26.5e-3, abs=1.6e-3)
+    assert found[1] == pytest.approx(14.5e-3, abs=1.6e-3)
+
+
+def test_measured_thresholds_garbled_leads_fail():
+    rows = q_rows([-31e-3, 16e-3])
+    with pytest.raises(MeasurementError):
+        offsets.measured_thresholds(rows, np.array([STAIR]), 1.08)
+    with pytest.raises(MeasurementError):
+        offsets.measured_thresholds(rows, np.array([STAIR, STAIR[::-1]]), 1.08)
+    with pytest.raises(MeasurementError):
+        offsets.measured_thresholds(rows, np.array([STAIR, np.full(STAIR.size, np.nan)]), 1.08)

@@ -117,8 +117,13 @@ def test_post_script_on_ideal_case(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    # LSB and INL from the accurate transient after its first conversion, codes from the other
     assert float(figures["lsb_ps"]) == pytest.approx(40.0, abs=0.01)
+    assert float(figures["lsb_first_ps"]) == pytest.approx(44.0, abs=0.2)
+    assert float(figures["lsb_codes_ps"]) == pytest.approx(40.4, abs=0.01)
     assert float(figures["inl_lsb"]) == pytest.approx(0.0, abs=1e-3)
+    # within the sampling delay fit, which the 60 ps steps resolve to about 10 ps
+    assert float(figures["first_transition_lsb"]) == pytest.approx(47.0 / 40.0, abs=0.25)
     assert int(figures["span_codes"]) == 31
     assert int(figures["order_errors"]) == 0
     # the case's SAFFs sample 30 ps after their clock pins
@@ -128,6 +133,14 @@ def test_post_script_on_ideal_case(tmp_path):
 
 
 def test_post_script_fails_without_input(tmp_path):
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_post_script_fails_without_the_accurate_transient(tmp_path):
+    made = subprocess.run([sys.executable, str(CASES / "make_sweep_case.py"), str(tmp_path)], capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    log = tmp_path / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True) if "_fine " not in line))
     assert run_post(tmp_path).returncode != 0
 
 
@@ -158,21 +171,15 @@ def test_sampling_delay_garbled_input_fails():
         sweep.sampling_delay(SKEWS, [0] * 32, TRANSITIONS, 0.0)
 
 
-def test_post_script_forced_mode_leaves_out_the_first_conversion(tmp_path):
+def test_post_script_lsb_only_mode_leaves_out_the_first_conversion(tmp_path):
     made = subprocess.run([sys.executable, str(CASES / "make_sweep_case.py"), str(tmp_path)], capture_output=True, text=True)
     assert made.returncode == 0, made.stderr
     log = tmp_path / "run.log"
-    # conversion 0 runs 10 % slow, as the first edge after idle does
-    lines = []
-    for line in log.read_text().splitlines():
-        fields = line.split()
-        if fields[:3] == ["probe", "tap", "0"]:
-            on = 50e-9
-            fields[4] = f"{on + (float(fields[4]) - on) * 1.1:.6e}"
-        lines.append(" ".join(fields))
-    log.write_text("\n".join(lines) + "\n")
+    # one transient only: the case's accurate one, whose conversion 0 runs 10 % slow
+    kept = [line.replace("_fine ", " ") for line in log.read_text().splitlines() if "_fine " in line]
+    log.write_text("\n".join(kept) + "\n")
     result = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "sweep_post.py"), "--forced"],
+        [sys.executable, str(ROOT / "benches" / "sweep_post.py"), "--lsb-only"],
         env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
         capture_output=True,
         text=True,

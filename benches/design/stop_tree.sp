@@ -14,7 +14,7 @@ Xinbuf sbuf stop vdd 0 tdc_inbuf
 Xtree stop ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stop_out vdd 0 tdc_stop_tree
 
 * stop_out load, flip-flop clock and wire
-Xfout fo fob stop_out 0 vdd vdd 0 sg13g2_dfrbp_1
+Xfout fo fob stop_out fob vdd vdd 0 sg13g2_dfrbp_1
 Cw_out stop_out 0 10f
 
 * SAFF array on static inputs

@@ -1,5 +1,5 @@
 anktdc tap buffer and SAFF, sampling instant of rising and falling taps
-* A tap driven by a delay cell (3 legs) and loaded by the next cell feeds a tap buffer and a SAFF,
+* A tap driven by a delay cell and loaded by the next cell feeds a tap buffer and a SAFF,
 * wired as the array wires odd (rising) and even (falling) taps. Each control loop run moves the
 * two tap edges by dr and df ps against the SAFF clock; a bisection finds where each bit flips.
 * aperture_rise_ps / aperture_fall_ps: tap mid-rail crossing minus clock mid-rail crossing at the
@@ -9,6 +9,7 @@ anktdc tap buffer and SAFF, sampling instant of rising and falling taps
 
 Vdd vdd 0 {vdd}
 Bhalf half 0 V={vdd/2}
+* legs from the corner's class: 2 at class 0, 3 at class 1, 4 at class 2
 Ven3 en3 0 {vdd * min(expected_class, 1)}
 Ven3_b en3_b 0 {vdd * (1 - min(expected_class, 1))}
 Ven4 en4 0 {vdd * max(expected_class - 1, 0)}

@@ -71,8 +71,10 @@ CI means the last clean-clone run of `.ci/run` (`signoff run signoff/anktdc.toml
 The acceptance sweep runs at reltol 5e-4 and trtol 0.5, which reads within 0.5 % of a run at a
 10 ps maximum step at each corner (+0.10 %, +0.46 %, -0.27 % at typical, slow and fast, six
 conversions, extracted). The forced-class run keeps reltol 1e-3, which reads up to 2 % slow and
-only feeds the spread goal. The detector's class and the whole sweep at every crossing of the
-supply and temperature range, and at five dies next to a class threshold, are in
+only feeds the spread goal. The detector bench keeps reltol 1e-3 and trtol 1 with a chgtol of
+2 fC, which reads tap 29 within 0.5 % of a 10 ps maximum step at each named corner (0.24 %,
+0.44 % and 0.04 % late at typical, slow and fast). The detector's class and the whole sweep at
+every crossing of the supply and temperature range, and at five dies next to a class threshold, are in
 `doc/crossings.md` (extracted, made by `benches/crossings.py` outside CI); the SAFF, stop tree and
 tap buffer benches at two of those corners are in `doc/crossings_blocks.md` (schematic). One
 crossing, slow process at 1.32 V and 60 C, has an order error and stands on the pending list.

@@ -25,7 +25,8 @@ Commands, from the project's root:
     make design BENCH=saff CORNER=typical PROCESS=ff VDD=1.08 TEMP=105 RUN=ff_1v08_105c
 
 and the same with `BENCH=stop_tree` and `BENCH=tap_aperture`. `CORNER` sets only the class, and
-so the legs that conduct. The tap aperture bench drives its tap from a cell on 3 legs at both points.
+so the legs that conduct. With these commands the tap aperture bench drives its tap from a cell
+on 4 legs at the slow point and on 3 at the fast one.
 
 Every SAFF still decides within its clock phase, and the stop tree's skew stays under 1 ps. The
 difference between rising and falling taps, 3.0 ps to 4.6 ps here, is a systematic step between

@@ -42,6 +42,21 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   stayed 25 ps to 32 ps. Fix: both outputs leave through equal output inverters; the true path's
   first stage is an inverter and the complement path's first stage an always-on transmission gate.
   The split is now -0.9 ps at typical, -3.6 ps at slow and +1.9 ps at fast (`tap_aperture`).
+- **The tap buffer's first-stage PMOS crossed t and c at unequal levels.** XMP1 stayed at 0.68 µm
+  when XMN1 grew to 0.6 µm. It pulls x up on every falling tap, so t fell early there and t and c
+  crossed lower on falling taps than on rising ones: 0.797 V against 0.732 V at typical, 0.735 V
+  against 0.662 V at ss 1.08 V 0 C and 0.706 V against 0.599 V at ff 1.08 V 105 C, with the SAFFs
+  in precharge (`tap_crossing`, schematic). A wider PMOS widens the gap, so equal levels need a
+  narrower one. Fix: XMP1 and the layout's `p1` at 0.59 µm, which crosses at 0.808 V and 0.805 V at
+  typical, 0.746 V and 0.733 V at ss 1.08 V 0 C and 0.716 V and 0.664 V at ff 1.08 V 105 C. No
+  single width levels all three (0.586 µm, 0.574 µm and about 0.51 µm would). The extracted line
+  alone then reads 37.49 ps, 47.02 ps and 35.92 ps at typical, slow and fast (`line`, against
+  37.59, 47.12 and 36.03 ps). Equal levels do not remove the odd/even sampling step.
+  `tap_aperture` reads an odd-minus-even sampling instant of 3.47 ps, 2.22 ps and 8.00 ps at
+  typical, ss 1.08 V 0 C and ff 1.08 V 105 C after the change, against 0.28 ps, -3.03 ps and
+  4.23 ps before, and referred to the t/c crossing, as the sweep probes it, odd SAFFs still sample
+  4.2 ps to 5.2 ps later than even ones (2.7 ps to 4.3 ps before). So the crossing level is not
+  what makes the step, and it stays on the pending list.
 
 ## SAFF and stop tree
 
@@ -55,6 +70,10 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
 - **q is valid later than 0.5 ns after stop at slow.** Tree delay (325 ps) plus clock-to-q (310 ps)
   is 635 ps at slow (`stop_tree`, `saff`). Still open: no specification row holds it, but the port
   table promises it, so it stands on the pending list.
+- **The stop_out buffer loaded leaf ck7 lighter than a SAFF clock pin.** Its input was 3.0 µm of
+  gate against the 4.04 µm of a SAFF clock pin, so ck7 carried about 2 fF less than the other
+  leaves. Fix: 1.35 µm / 2.7 µm. Leaf skew at typical went from 0.51 ps to 0.37 ps and stop_out
+  from 283 ps to 280 ps after stop (`stop_tree`, schematic).
 
 ## Detector and sequencer
 
@@ -63,6 +82,25 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
 - **Capture window 36 ps long.** The capture clock passed an inverter and a clock gate while the
   launch gate drove only the line. Fix: two inverter loads on the launch net copy the capture flops'
   clock pins, so the capture inverter is the only skew left (about 12 ps late at typical).
+- **The detector bench read the RC line 2.5 % to 3.1 % slow.** Against a 10 ps maximum step at the
+  same reltol, tap 29 read 5.431 ns against 5.297 ns at typical, 9.021 ns against 8.749 ns at slow
+  and 3.714 ns against 3.620 ns at fast, and at typical process, 1.32 V and 105 C 4.931 ns against
+  4.799 ns, where the bench read class 1 and the whole sweep class 0. A shorter maximum step did
+  not help (100 ps and 50 ps read +2.6 % and +3.7 % at typical), and reltol 5e-4 with trtol 0.5
+  still read +0.59 % and +0.88 % at typical and slow. Each device of an RC stage holds a few
+  femtocoulombs, below ngspice's default chgtol of 10 fC, so the truncation check measured their
+  charge against chgtol rather than against its own size. Fix: chgtol 2 fC in the detector deck,
+  which reads +0.24 %, +0.44 % and +0.04 % at typical, slow and fast and +0.24 % at tt 1.32 V
+  105 C, for about 1.6 times the iterations of a run (4,940 against 3,012 at typical). The
+  crossing table's 17 detector points then all give the sweep's class (`doc/crossings.md`).
+- **The complement enables settled after the class was read.** With the enables loaded by the
+  line's extracted wiring (142 fF to 226 fF, 92 fF of it between the rails of a pair) and the
+  gate charge of 68 enable fingers (533 fF NMOS, 688 fF PMOS at fast, `enable_gate`), en4_b reached
+  90 % of its swing 7.37 ns after the capture edge at slow, 2.5 ns after the read at 4.0 cycles.
+  It was inverted from en4 by an `sg13g2_inv_2`, so its edge began only after en4's slow one.
+  Fix: each complement is buffered from the decoder node (`sg13g2_buf_4`) and each true enable
+  driven by an `sg13g2_inv_4`. The legs then settle 2.66 ns after capture at slow (en4) and
+  1.33 ns at fast (en3) (`detector`, schematic), before the read.
 
 ## Benches
 
