@@ -224,7 +224,8 @@ first whole-circuit CI's figures.
        listed leaf with its layout key. No deck or script includes its
        schematic, and ``tdc_converter`` holds the rest of the signal path.
      - Every run of ``sweep``, ``sweep_forced``, ``power`` and ``dnl``
-       simulates ``build/extracted/tdc_delay_line.spice``; the analog
+       simulates Magic's extraction of the line (in a sign-off run,
+       ``build/signoff/anktdc/netlists/tdc_delay_line.spice``); the analog
        configuration ``signoff/delay_line.toml`` holds DRC, LVS and row
        ``line_lsb`` on the block alone.
    * - DR17
@@ -330,5 +331,11 @@ another.
      - The dnl bench's offsets deck clocked all 31 SAFFs from one ideal
        40 ps edge and drove their inputs from two shared ideal sources.
      - medium
-     - DNLFIX
-     - DNLCOVER
+     - The offset SAFFs are clocked by a copy of the stop input buffer and
+       tree from one edge, four a leaf, and each reads its inputs through
+       its own copy of the tap buffer's output inverters with the line's
+       extracted wiring on t and c.
+     - ``dnl`` at slow (extracted transitions): nominal offsets -3.00 ps on
+       every SAFF before, 0.18 ps to 0.26 ps after (1.7 ps on leaf ck7),
+       40 of 40 samples before and after, worst abs(DNL) 0.096 to 0.244
+       LSB before and 0.116 to 0.363 LSB after. CI's run is in the README.

@@ -154,6 +154,51 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   and a stretch row gates nothing. Fix: the rows are gone; the `layout` and `model` keys of the
   pending list say what they hold, and the slow stretch miss stands as `lsb_stretch_slow`.
 
+- **The line bench's SAFF loads were clocked by an undriven net.** Their clock pins sat on `vss`,
+  which no source drove, so the operating point put them at 0.555 V, half clocked, and converged
+  only by ngspice's transient fallback. Fix: the clocks are tied low by their own source. At
+  typical the operating point then converges by gmin stepping and the line reads 37.585 ps, the
+  last CI's 37.58 ps (`line`, extracted, before the tap buffer was resized).
+- **KLU in every deck.** The sign-off options and the design benches' header add `klu`. Each bench
+  was run once at one corner with and without it and printed the same figures: `line` at typical
+  37.5853 ps both, `saff_hold` at 105 C the same three figures, `sweep_forced` at typical 37.827 ps
+  and 38.587 ps both, `power` at typical 0.554143 mW both, and `detector` at slow tap 29 8.78755 ns
+  against 8.78926 ns (0.02 %) with the same class and an en4 settle time 0.01 % apart. The dnl
+  bench's two decks at slow (no mismatch) printed the same taps within 6 ppm and an input ramp of
+  69.960 ps both, so the same figures. Each KLU run
+  took less CPU (one run each, not side by side): power 162 s against 191 s, `sweep_forced` 145 s
+  against 156 s.
+- **The sweep's codes did not need its tight time step.** At reltol 1e-3 and trtol 1 the line reads
+  about 1 % slow, but every code still agrees with the probes of its own conversion. The sweep now
+  runs its 32 steps at those settings for the codes, the order check, the first transition, q valid
+  and the odd/even bounds, and then a second transient of three conversions at reltol 5e-4 and
+  trtol 0.5 in the same deck, whose conversions after the first give `lsb_ps` and `inl_lsb`. Side by
+  side at typical the whole sweep took 1,633 CPU s against 2,485 s before (0.66), and read
+  37.548 ps against 37.665 ps, the new figure with the resized tap buffer. The accurate transient
+  alone (`sweep_short`) reads within 0.5 % of a 10 ps maximum step (`sweep_step`) at each corner:
+  37.548 ps against 37.517 ps at typical (+0.08 %), 47.253 ps against 47.057 ps at slow (+0.42 %)
+  and 35.842 ps against 35.937 ps at fast (-0.26 %), extracted. The forced-class run keeps the loose
+  settings and one conversion after the first, since it only feeds the spread goal.
+- **The power run was five times longer than its figure needed.** In one run of the ten-conversion
+  bench at typical, the first conversion after capture drew 0.5736 mW and the next ones 0.5553 mW,
+  within 0.02 % of each other, against 0.5572 mW over all ten. Fix: two conversions, and the figure
+  is the second's (0.5541 mW with the resized tap buffer and stop_out buffer). One run each on the
+  same host, not side by side, took 156 s against 459 s.
+- **The dnl bench's offsets deck clocked its SAFFs from an ideal edge.** All 31 SAFFs sat on one
+  source with 40 ps edges and read two shared ideal inputs, where in the macro a tree leaf drives
+  four SAFF clocks and each SAFF sits behind its own tap buffer. Fix: a copy of the stop input
+  buffer and tree clocks them, four a leaf, and each reads its inputs through its own copy of the
+  tap buffer's output inverters, made from the cell file and loaded with the line's extracted
+  wiring (1.50 fF on t, 1.45 fF on c, 0.21 fF between them). Each step's lead is measured at the
+  SAFF's own pins against its own leaf clock. At slow the leaf rises in about 97 ps, and with no
+  mismatch the SAFFs now turn over at 0.18 ps to 0.26 ps of lead (1.7 ps on leaf ck7, within one
+  2 ps step), where every SAFF read -3.00 ps before. Over 40 mismatch samples the mean offset sigma
+  went from 1.14 ps to 2.22 ps and the worst abs(DNL) from 0.096 to 0.244 LSB to 0.116 to 0.363 LSB,
+  still 40 of 40 within 0.6 LSB, for 1.31 times the CPU. The copies' output edge is faster than the
+  macro's (57 ps against 68 ps at slow), and odd and even SAFFs stay symmetric in this deck, so the
+  odd/even step is still left out. The fast corner's centring constants are derived from one
+  nominal run and have not been checked by a second.
+
 ## Drawn line and corners
 
 - **The stop tree design bench was miswired.** It still passed the supplies last after the SAFF
