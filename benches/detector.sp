@@ -49,7 +49,9 @@ Xload_cls0 load0 load0_n clk cls0 rst_n vdd 0 sg13g2_dfrbp_1
 * Each device of an RC stage holds a few femtocoulombs, below the default chgtol of 10 fC, so the
 * truncation check judged them by chgtol and tap 29 read 2.5 % to 3.1 % late against a 10 ps step.
 * A 2 fC chgtol keeps it within 0.5 % at the named corners.
-.option method=trap reltol=1e-3 trtol=1 chgtol=2e-15 noopiter gminsteps=0
+* Sparse, not KLU: with KLU, source stepping failed on a mismatch sample's operating point and
+* only the transient fallback found one.
+.option method=trap reltol=1e-3 trtol=1 chgtol=2e-15 noopiter gminsteps=0 sparse
 .tran 10p 51.5n 0 500p
 .control
 set num_threads=1

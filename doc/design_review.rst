@@ -281,7 +281,9 @@ another.
      - A clean-clone CI took 178 CPU minutes on an 8-core EPYC host, too
        long for a 2-core machine once the model, engine and flow are in.
      - high
-     - KLU in every deck, the sweep's 32 steps at reltol 1e-3 and trtol 1
+     - KLU in every deck but the detector's and dnl's (Sparse there,
+       since KLU's source stepping failed on two mismatch samples), the
+       sweep's 32 steps at reltol 1e-3 and trtol 1
        with LSB and INL from a three-conversion transient at the accurate
        settings in the same deck, two conversions for the forced run and
        the power figure from the second of two conversions.

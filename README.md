@@ -45,7 +45,11 @@ Figures come from ngspice 45 with the kit's models. "Extracted" means the delay 
 simulated from its drawn layout (capacitance only) and every other block from its schematic.
 CI means the last clean-clone run of `.ci/run` (`signoff run signoff/anktdc.toml` and
 `signoff run signoff/delay_line.toml`), whose per-run figures are in
-`build/signoff/NAME/report.json`. C stands for each corner in turn.
+`build/signoff/NAME/report.json`. C stands for each corner in turn. Sign-off's own table
+(`build/signoff/anktdc/spec/table.md`) calls the rows of `signoff/anktdc.toml` "met on the
+schematic", but every `sweep`, `sweep_forced`, `power` and `dnl` run simulates Magic's extraction of
+the line, `build/signoff/anktdc/netlists/tdc_delay_line.spice`, with the other blocks on their
+schematics.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
@@ -68,16 +72,22 @@ CI means the last clean-clone run of `.ci/run` (`signoff run signoff/anktdc.toml
 | Stop tree delay and leaf skew at typical, slow, fast | 2 ps skew (design target) | 206, 326, 141 ps; 0.56, 0.78, 0.47 ps | `make design BENCH=stop_tree CORNER=C` (schematic) |
 | Rising against falling tap sampling instant at slow, 4 legs | none | 1.1 ps | `make design BENCH=tap_aperture CORNER=slow` (schematic) |
 
-The acceptance sweep runs at reltol 5e-4 and trtol 0.5, which reads within 0.5 % of a run at a
-10 ps maximum step at each corner (+0.10 %, +0.46 %, -0.27 % at typical, slow and fast, six
-conversions, extracted). The forced-class run keeps reltol 1e-3, which reads up to 2 % slow and
-only feeds the spread goal. The detector bench keeps reltol 1e-3 and trtol 1 with a chgtol of
-2 fC, which reads tap 29 within 0.5 % of a 10 ps maximum step at each named corner (0.24 %,
-0.44 % and 0.04 % late at typical, slow and fast). The detector's class and the whole sweep at
-every crossing of the supply and temperature range, and at five dies next to a class threshold, are in
-`doc/crossings.md` (extracted, made by `benches/crossings.py` outside CI); the SAFF, stop tree and
-tap buffer benches at two of those corners are in `doc/crossings_blocks.md` (schematic). One
-crossing, slow process at 1.32 V and 60 C, has an order error and stands on the pending list.
+The sweep reads its codes from 32 steps at reltol 1e-3 and trtol 1, which read the line about 1 %
+slow but give codes that agree with their own conversion's probes. Its LSB and INL come from a
+second transient in the same deck, three conversions at reltol 5e-4 and trtol 0.5, of which the
+two after the first count. That part alone (`sweep_short`) reads within 0.5 % of a 10 ps maximum
+step (`sweep_step`) at each corner: +0.08 %, +0.42 % and -0.26 % at typical, slow and fast
+(37.548 against 37.517 ps, 47.253 against 47.057 ps, 35.842 against 35.937 ps, extracted, run with
+`signoff sim benches/crossings.toml sweep_short --corner C` and the same for `sweep_step`). The
+forced-class run keeps the loose settings, which read about 1 % slow and only feed the spread goal.
+The detector bench keeps reltol 1e-3 and trtol 1 with a chgtol of 2 fC, which reads tap 29 within
+0.5 % of a 10 ps maximum step at each named corner (+0.24 %, +0.44 % and +0.04 % at typical, slow
+and fast). The detector's class and the whole sweep at every crossing of the supply and
+temperature range, and at five dies next to a class threshold, are in `doc/crossings.md`
+(extracted, made by `benches/crossings.py` outside CI). Its detector rows and its sweep at
+ss 1.32 V 60 C are of this state. The other sweep rows were run before the tap buffer's first
+PMOS was resized and the sweep was split. Detector and sweep give the same class at every point. The SAFF, stop tree and tap buffer benches at two of those corners are in
+`doc/crossings_blocks.md` (schematic).
 
 The table's figures are from the clean-clone CI of this state, on a 2.0 GHz Xeon host with 8
 cores. It ended SIGNOFF OPEN on `signoff/anktdc.toml`, with only pending rows open, and SIGNOFF

@@ -159,15 +159,22 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   only by ngspice's transient fallback. Fix: the clocks are tied low by their own source. At
   typical the operating point then converges by gmin stepping and the line reads 37.585 ps, the
   last CI's 37.58 ps (`line`, extracted, before the tap buffer was resized).
-- **KLU in every deck.** The sign-off options and the design benches' header add `klu`. Each bench
-  was run once at one corner with and without it and printed the same figures: `line` at typical
-  37.5853 ps both, `saff_hold` at 105 C the same three figures, `sweep_forced` at typical 37.827 ps
-  and 38.587 ps both, `power` at typical 0.554143 mW both, and `detector` at slow tap 29 8.78755 ns
-  against 8.78926 ns (0.02 %) with the same class and an en4 settle time 0.01 % apart. The dnl
-  bench's two decks at slow (no mismatch) printed the same taps within 6 ppm and an input ramp of
-  69.960 ps both, so the same figures. Each KLU run
-  took less CPU (one run each, not side by side): power 162 s against 191 s, `sweep_forced` 145 s
-  against 156 s.
+- **KLU failed two operating points.** The sign-off options and the design benches' header add
+  `klu`. Each bench was run once at one corner with and without it and printed the same figures:
+  `line` at typical 37.5853 ps both, `saff_hold` at 105 C the same three figures, `sweep_forced` at
+  typical 37.827 ps and 38.587 ps both, `power` at typical 0.554143 mW both, and `detector` at slow
+  tap 29 8.78755 ns against 8.78926 ns (0.02 %) with the same class and an en4 settle time 0.01 %
+  apart. The dnl bench's two decks at slow (no mismatch) printed the same taps within 6 ppm and an
+  input ramp of 69.960 ps both. The whole sweep at typical printed every figure and code the same,
+  but for the first accurate conversion's LSB, 38.290 ps against 38.287 ps. Each KLU run took less
+  CPU (one run each, not side by side): power 162 s against 191 s, `sweep_forced` 145 s against
+  156 s. In the clean-clone CI with KLU everywhere, though, source stepping failed on two mismatch
+  samples: the detector at typical process and 1.08 V (sample 17), which then converged only by
+  ngspice's transient fallback, and the dnl bench's transitions deck at slow (sample 11), which
+  found no operating point at all and failed the dnl row. With Sparse both decks converge by
+  source stepping and read the same class and taps. The singular matrix shows at internal nodes of
+  the PSP devices during the stepping. Fix: the detector and dnl decks select Sparse in their own
+  option lines. The whole-circuit decks without mismatch keep KLU.
 - **The sweep's codes did not need its tight time step.** At reltol 1e-3 and trtol 1 the line reads
   about 1 % slow, but every code still agrees with the probes of its own conversion. The sweep now
   runs its 32 steps at those settings for the codes, the order check, the first transition, q valid
