@@ -288,7 +288,9 @@ another.
        settings in the same deck, two conversions for the forced run and
        the power figure from the second of two conversions.
      - The CPU time that ``.ci/run`` prints, with each bench's share in
-       the README.
+       the README: 191 CPU minutes on the EPYC host, since the detector and
+       dnl repairs (DR18, DR25) cost more than the cuts saved. Still open
+       (pending, ``ci_time``).
    * - DR21
      - The tap buffer's first-stage PMOS was 0.68 um against a 0.6 um NMOS,
        so t and c crossed 64 mV lower on falling taps than on rising ones
@@ -299,8 +301,8 @@ another.
        105 C).
      - ``tap_crossing`` and ``tap_aperture`` at typical and both crossing
        corners (schematic), the sweep's odd/even bounds in CI and the
-       ss 1.32 V 60 C crossing sweep (extracted). The odd/even step stays
-       (pending, ``saff_sampling_spread``).
+       ss 1.32 V 60 C crossing sweep (extracted), which now reads no order
+       error. The odd/even step stays (pending, ``saff_sampling_spread``).
    * - DR22
      - The detector bench loaded each enable with 100 fF, and nothing
        showed the legs switched by the 4.0-cycle read. With the line's

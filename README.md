@@ -53,24 +53,26 @@ schematics.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| LSB at typical, slow, fast (detector sets the legs) | 36 ps to 44 ps at typical, 30 ps to 54 ps at each corner | 37.67, 47.37, 35.96 ps | CI, `sweep` (extracted) |
-| LSB at typical, slow, fast, class forced to typical | none (input to the spread goal) | 37.99, 60.83, 25.41 ps | CI, `sweep_forced` (extracted, reltol 1e-3) |
-| LSB spread with the detector against forced | at most 0.7 | 0.322 | CI, goal `lsb_spread_ratio` (extracted) |
+| LSB at typical, slow, fast (detector sets the legs) | 36 ps to 44 ps at typical, 30 ps to 54 ps at each corner | 37.56, 47.25, 35.84 ps | CI, `sweep`, accurate transient (extracted) |
+| Time step of that transient against a 10 ps maximum step | within 0.5 % (design target) | +0.08 %, +0.42 %, -0.26 % | `sweep_short` and `sweep_step` at C (extracted) |
+| LSB at typical, slow, fast, class forced to typical | none (input to the spread goal) | 37.83, 60.60, 25.31 ps | CI, `sweep_forced` (extracted, reltol 1e-3) |
+| LSB spread with the detector against forced | at most 0.7 | 0.323 | CI, goal `lsb_spread_ratio` (extracted) |
 | LSB stretch band at every corner | 34 ps to 48 ps | met at all three corners | CI, `sweep` (extracted) |
-| Endpoint INL at typical, slow, fast | ±1.5 LSB | 0.080, 0.067, 0.059 LSB | CI, `sweep` (extracted) |
-| First transition at typical, slow, fast | 0 to 2 LSB (project row) | 1.28, 1.17, 1.26 LSB | CI, `sweep` (extracted) |
-| Code span at typical, slow, fast | 31 codes | 31, 31, 31 | CI, `sweep` (extracted) |
+| Endpoint INL at typical, slow, fast | ±1.5 LSB | 0.088, 0.113, 0.120 LSB | CI, `sweep`, accurate transient (extracted) |
+| First transition at typical, slow, fast | 0 to 2 LSB (project row) | 1.16, 1.32, 1.20 LSB | CI, `sweep` (extracted) |
+| Code span (highest minus lowest code) at typical, slow, fast | 31 codes | 31, 31, 31 | CI, `sweep` (extracted) |
 | Conversions out of order at typical, slow, fast | 0 | 0, 0, 0 | CI, `sweep` (extracted) |
-| Conversions with q unsettled 1.0 ns after stop | 0 (project row) | 0, 0, 0 (three edge SAFFs resolved late at slow) | CI, `sweep` (extracted) |
-| Line alone, LSB at typical, slow, fast | 30 ps to 54 ps | 37.58, 47.13, 36.02 ps | CI, `signoff/delay_line.toml` bench `line` (extracted) |
+| Conversions with q unsettled 1.0 ns after stop | 0 (project row) | 0, 0, 0 | CI, `sweep` (extracted) |
+| Line alone, LSB at typical, slow, fast | 30 ps to 54 ps | 37.49, 47.02, 35.92 ps | CI, `signoff/delay_line.toml` bench `line` (extracted) |
 | DRC and LVS of the drawn line | zero errors, match | clean, match | CI, `signoff/delay_line.toml` |
 | Detector class error at typical, slow, fast | 0 | 0, 0, 0 | CI, `detector` (schematic) |
+| Enables settled after the capture edge at typical, slow, fast | before the read at 4.0 cycles (5 ns after capture) | none switch, 2.66 ns (en4), 1.33 ns (en3) | CI, `detector` (schematic) |
 | Detector at 1.08 V, 40 mismatch samples a corner | at most 1 class off, no invalid state | 1, 0, 1 class off at most (typical, slow, fast), no invalid state | CI, `detector` (schematic) |
-| DNL yield at slow, 40 mismatch samples | at least 0.95 with worst \|DNL\| at most 0.6 LSB | 1.0 (40 of 40), worst \|DNL\| 0.096 to 0.244 LSB | CI, `dnl` (extracted) |
-| Supply power at typical | at most 1.0 mW | 0.557 mW | CI, `power` (extracted) |
+| DNL yield at slow, 40 mismatch samples | at least 0.95 with worst \|DNL\| at most 0.6 LSB | 1.0 (40 of 40), worst \|DNL\| 0.162 to 0.388 LSB | CI, `dnl` (extracted transitions) |
+| Supply power at typical | at most 1.0 mW | 0.554 mW | CI, `power` (extracted) |
 | SAFF hold, 10 µs with swapped inputs at 105 °C | 0 flips | 0 at typical, slow, fast | CI, `saff_hold` (schematic) |
-| Stop tree delay and leaf skew at typical, slow, fast | 2 ps skew (design target) | 206, 326, 141 ps; 0.56, 0.78, 0.47 ps | `make design BENCH=stop_tree CORNER=C` (schematic) |
-| Rising against falling tap sampling instant at slow, 4 legs | none | 1.1 ps | `make design BENCH=tap_aperture CORNER=slow` (schematic) |
+| Stop tree delay and leaf skew at typical, slow, fast | 2 ps skew (design target) | 206, 325, 141 ps; 0.36, 0.63, 0.22 ps | `make design BENCH=stop_tree CORNER=C` (schematic) |
+| Rising against falling tap sampling instant at slow, 4 legs | none | 5.8 ps | `make design BENCH=tap_aperture CORNER=slow` (schematic) |
 
 The sweep reads its codes from 32 steps at reltol 1e-3 and trtol 1, which read the line about 1 %
 slow but give codes that agree with their own conversion's probes. Its LSB and INL come from a
@@ -78,7 +80,8 @@ second transient in the same deck, three conversions at reltol 5e-4 and trtol 0.
 two after the first count. That part alone (`sweep_short`) reads within 0.5 % of a 10 ps maximum
 step (`sweep_step`) at each corner: +0.08 %, +0.42 % and -0.26 % at typical, slow and fast
 (37.548 against 37.517 ps, 47.253 against 47.057 ps, 35.842 against 35.937 ps, extracted, run with
-`signoff sim benches/crossings.toml sweep_short --corner C` and the same for `sweep_step`). The
+`signoff sim benches/crossings.toml sweep_short --corner C` and the same for `sweep_step`, before
+the leg decoder's drivers were enlarged, which moved the typical LSB by 0.01 ps). The
 forced-class run keeps the loose settings, which read about 1 % slow and only feed the spread goal.
 The detector bench keeps reltol 1e-3 and trtol 1 with a chgtol of 2 fC, which reads tap 29 within
 0.5 % of a 10 ps maximum step at each named corner (+0.24 %, +0.44 % and +0.04 % at typical, slow
@@ -86,18 +89,35 @@ and fast). The detector's class and the whole sweep at every crossing of the sup
 temperature range, and at five dies next to a class threshold, are in `doc/crossings.md`
 (extracted, made by `benches/crossings.py` outside CI). Its detector rows and its sweep at
 ss 1.32 V 60 C are of this state. The other sweep rows were run before the tap buffer's first
-PMOS was resized and the sweep was split. Detector and sweep give the same class at every point. The SAFF, stop tree and tap buffer benches at two of those corners are in
+PMOS was resized and the sweep was split. Detector and sweep give the same class at every point.
+The SAFF, stop tree and tap buffer benches at two of those corners are in
 `doc/crossings_blocks.md` (schematic).
 
-The table's figures are from the clean-clone CI of this state, on a 2.0 GHz Xeon host with 8
-cores. It ended SIGNOFF OPEN on `signoff/anktdc.toml`, with only pending rows open, and SIGNOFF
-PASS on `signoff/delay_line.toml`. `.ci/run` printed 3952 s of wall time and 17417 s of CPU time
-(290 CPU minutes). Summed from its run folders, the sweep took 157 CPU minutes (46 to 60 a
-corner), dnl 55, detector 42 (123 runs), sweep_forced 15, the line bench 12 and power 10. That is
-over the 160 CPU minutes aimed at, and stands on the pending list. On this host the 32 whole-circuit
-conversions at three corners take most of it. The sweep also prints bounds on how much later odd
-SAFFs sample than even ones (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`). At the three
-named corners this CI read -5.46 to 22.90, -3.60 to 5.80 and -1.90 to 8.80 ps (extracted).
+The table's figures are from the clean-clone CI of this state on an 8-core EPYC host, with one
+low-priority sweep of a second clone on the machine. It ended SIGNOFF OPEN on
+`signoff/anktdc.toml`, with only pending rows open, and SIGNOFF PASS on `signoff/delay_line.toml`.
+`.ci/run` printed 1855 s of wall time and 11476 s of CPU time (191 CPU minutes). Summed from its
+run folders, each run's time from its deck to its last log line, the shares were:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| `sweep` | 3 | 76.3 |
+| `dnl` | 40 | 50.8 |
+| `detector` | 123 | 46.9 |
+| `sweep_forced` | 3 | 8.4 |
+| `line` | 3 | 5.3 |
+| `power` | 1 | 2.8 |
+| planted capture-edge fault (`detector`) | 3 | 0.9 |
+| `saff_hold` | 3 | 0.2 |
+
+The clean-clone CI of the previous state took 178 CPU minutes on a host of the same kind, so this
+is over it and over the architecture's CI budget, and stands on the pending list (`ci_time`). The split sweep took 0.66 of
+the former sweep's CPU time at typical, side by side, and the power run about a third. The
+detector's tighter truncation control costs about 1.6 times a run, the dnl bench's offsets deck
+with the macro's clock tree and tap outputs 1.31 times, and both keep Sparse, since KLU failed an
+operating point in each. The sweep prints bounds on how much later odd SAFFs sample than even
+ones (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`). At the three named corners this CI read
+-2.05 to 15.50, -4.40 to 10.10 and 1.90 to 10.30 ps (extracted).
 
 ## Tools
 

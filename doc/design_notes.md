@@ -201,7 +201,9 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   mismatch the SAFFs now turn over at 0.18 ps to 0.26 ps of lead (1.7 ps on leaf ck7, within one
   2 ps step), where every SAFF read -3.00 ps before. Over 40 mismatch samples the mean offset sigma
   went from 1.14 ps to 2.22 ps and the worst abs(DNL) from 0.096 to 0.244 LSB to 0.116 to 0.363 LSB,
-  still 40 of 40 within 0.6 LSB, for 1.31 times the CPU. The copies' output edge is faster than the
+  still 40 of 40 within 0.6 LSB, for 1.31 times the CPU. With the tap buffer and stop_out buffer
+  resized, the clean-clone CI read 40 of 40, worst abs(DNL) 0.162 to 0.388 LSB and a mean offset
+  sigma of 2.25 ps. The copies' output edge is faster than the
   macro's (57 ps against 68 ps at slow), and odd and even SAFFs stay symmetric in this deck, so the
   odd/even step is still left out. The fast corner's centring constants are derived from one
   nominal run and have not been checked by a second.
@@ -332,3 +334,12 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   been shown. Not mended: the sweep's post script now prints the bounds
   (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`), and the step stands on the pending list. The
   sweep's INL and the dnl bench leave it out.
+- **The CI cuts did not make up for the repaired benches.** KLU, the split sweep, a two-conversion
+  power run and a two-conversion forced run cut the whole-circuit runs: side by side at typical the
+  sweep took 1,633 CPU s against 2,485 s. The detector's chgtol of 2 fC, needed to read the RC line
+  within 0.5 % of a 10 ps step, costs about 1.6 times a run over 123 runs, and the dnl offsets deck
+  on the macro's clock tree and tap outputs 1.31 times over 40 samples, and both went back to Sparse
+  after KLU failed an operating point in each. The clean-clone CI of this state printed 191 CPU
+  minutes and 1855 s on an 8-core EPYC host (sweep 76.3, dnl 50.8, detector 46.9, sweep_forced 8.4,
+  line 5.3, power 2.8), against 178 for the previous state. Not mended: `ci_time` stays on the
+  pending list with these figures.
