@@ -85,7 +85,8 @@ the leg decoder's drivers were enlarged, which moved the typical LSB by 0.01 ps)
 forced-class run keeps the loose settings, which read about 1 % slow and only feed the spread goal.
 The detector bench keeps reltol 1e-3 and trtol 1 with a chgtol of 2 fC, which reads tap 29 within
 0.5 % of a 10 ps maximum step at each named corner (+0.24 %, +0.44 % and +0.04 % at typical, slow
-and fast). The detector's class and the whole sweep at every crossing of the supply and
+and fast, schematic, before the decoder's drivers were enlarged, after which this CI read tap 29
+at 5.309, 8.789 and 3.621 ns against 5.309, 8.788 and 3.621 ns before). The detector's class and the whole sweep at every crossing of the supply and
 temperature range, and at five dies next to a class threshold, are in `doc/crossings.md`
 (extracted, made by `benches/crossings.py` outside CI). Its detector rows and its sweep at
 ss 1.32 V 60 C are of this state. The other sweep rows were run before the tap buffer's first
@@ -133,6 +134,10 @@ ones (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`). At the three named corn
 
     make sweep      # the acceptance sweep at typical (CORNER=slow or fast for the others)
     make check      # the tests: layout, pytest, then signoff run on both configurations
+
+Both start from a fresh clone: `make sweep` installs the Python packages and draws the line
+before its run (about 25 CPU minutes at typical on the EPYC host), and `make check` is what
+`.ci/run` calls.
 
 `make layout` draws the line into `build/layout/`, and `make layout-plot` redraws the picture
 above. `make design BENCH=name CORNER=typical|slow|fast [PROCESS=] [VDD=] [TEMP=] [SEED=] [RUN=]`
