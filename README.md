@@ -9,7 +9,7 @@ legs of every delay cell conduct (4 slow, 3 typical, 2 fast), so the LSB holds a
 
 The circuit is hand-written SPICE on `sg13_lv_nmos` and `sg13_lv_pmos`, with kit standard cells
 inside the sequencer. The delay line with its tap buffers is drawn (`layout/tdc_delay_line.tcl`,
-Magic from the kit's device generators) and every bench of the macro simulates its extraction.
+Magic from the kit's device generators) and every bench that holds the line simulates its extraction.
 The model, the code-density engine and its flow are not built yet. What is open stands in
 `signoff/pending`.
 
