@@ -93,14 +93,28 @@ def tap_wiring(netlist):
     from the netlist that signoff simulates (none on the schematic)."""
     wiring = []
     try:
-        for k in range(1, TAPS + 1):
-            coupling = probes.wire_capacitance(netlist, "tdc_delay_line", f"t{k}", f"c{k}")
-            true = probes.wire_capacitance(netlist, "tdc_delay_line", f"t{k}") - coupling
-            complement = probes.wire_capacitance(netlist, "tdc_delay_line", f"c{k}") - coupling
-            wiring.append((true, complement, coupling))
+        line = probes.cell_capacitors(netlist, "tdc_delay_line")
     except (OSError, linearity.MeasurementError) as error:
         sys.exit(f"cannot read the line's wiring: {error}")
+    for k in range(1, TAPS + 1):
+        coupling = probes.wire_capacitance(line, f"t{k}", f"c{k}")
+        true = probes.wire_capacitance(line, f"t{k}") - coupling
+        complement = probes.wire_capacitance(line, f"c{k}") - coupling
+        wiring.append((true, complement, coupling))
     return wiring
+
+
+def slope_lines(true, complement, at, indent):
+    """Control lines that leave in slope the t/c differential slope over SLOPE_SPAN around at."""
+    lines = [
+        f"let difference = v({true}) - v({complement})",
+        f"let before = {at} - {SLOPE_SPAN / 2:.3e}",
+        f"let after = {at} + {SLOPE_SPAN / 2:.3e}",
+        "meas tran v_before find difference at=$&before",
+        "meas tran v_after find difference at=$&after",
+        f"let slope = abs(v_after - v_before) / {SLOPE_SPAN:.3e}",
+    ]
+    return [indent + line for line in lines]
 
 
 def preamble(title, header, netlist, parents=()):
@@ -153,13 +167,8 @@ def transitions_deck(header, netlist, ovr1, ovr0):
         'echo "probe off 0 $&t_stop"',
         "let k = 1",
         f"while k < {TAPS + 1}",
-        "  let difference = v(xconv.t$&k) - v(xconv.c$&k)",
         "  meas tran t_tap when v(xconv.t$&k)=v(xconv.c$&k) cross=1 from=$&t_start",
-        f"  let before = t_tap - {SLOPE_SPAN / 2:.3e}",
-        f"  let after = t_tap + {SLOPE_SPAN / 2:.3e}",
-        "  meas tran v_before find difference at=$&before",
-        "  meas tran v_after find difference at=$&after",
-        f"  let slope = abs(v_after - v_before) / {SLOPE_SPAN:.3e}",
+        *slope_lines("xconv.t$&k", "xconv.c$&k", "t_tap", "  "),
         "  let leaf = floor((k - 1) / 4)",
         "  meas tran t_clock when v(xconv.ck$&leaf)=$&mid rise=1 from=$&t_stop",
         '  echo "probe tap 0 $&k $&t_tap"',
@@ -241,12 +250,7 @@ def offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring):
         '    echo "probe cross $&k $&i $&t_cross"',
         '    echo "probe q $&k $&i $&q_at"',
         f"    if i eq {centre}",
-        "      let difference = v(t$&k) - v(c$&k)",
-        f"      let before = t_cross - {SLOPE_SPAN / 2:.3e}",
-        f"      let after = t_cross + {SLOPE_SPAN / 2:.3e}",
-        "      meas tran v_before find difference at=$&before",
-        "      meas tran v_after find difference at=$&after",
-        f"      let slope = abs(v_after - v_before) / {SLOPE_SPAN:.3e}",
+        *slope_lines("t$&k", "c$&k", "t_cross", "      "),
         '      echo "probe slope $&k $&slope"',
         "    end",
         "    let i = i + 1",

@@ -107,11 +107,10 @@ def spice_value(text):
     return float(number) * SCALE[suffix.lower() if suffix else None]
 
 
-def wire_capacitance(path, cell, net, other=None):
-    """Sum of the capacitors in subcircuit cell of a netlist from net to other, or from net to
-    every node when other is None. A cell that is missing or defined twice fails, and so does a
-    capacitor line other than a name, two nodes and a value."""
-    total, inside, seen = 0.0, False, 0
+def cell_capacitors(path, cell):
+    """Capacitors of subcircuit cell in a netlist, as (node, node, farads). A cell that is missing
+    or defined twice fails, and so does a capacitor line other than a name, two nodes and a value."""
+    found, inside, seen = [], False, 0
     with open(path, encoding="utf-8", errors="replace") as handle:
         for line in handle:
             fields = line.split()
@@ -125,9 +124,13 @@ def wire_capacitance(path, cell, net, other=None):
             elif inside and keyword.startswith("c"):
                 if len(fields) != 4:
                     raise MeasurementError(f"unparsed capacitor: {line.strip()!r}")
-                ends = fields[1:3]
-                if net in ends and (other is None or (other in ends and net != other)):
-                    total += spice_value(fields[3])
+                found.append((fields[1], fields[2], spice_value(fields[3])))
     if seen != 1:
         raise MeasurementError(f"subcircuit {cell} found {seen} times in {path}")
-    return total
+    return found
+
+
+def wire_capacitance(capacitors, net, other=None):
+    """Sum of the capacitors from net to other, or from net to every node when other is None."""
+    return sum(value for *ends, value in capacitors
+               if net in ends and (other is None or (other in ends and net != other)))

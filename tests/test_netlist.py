@@ -35,19 +35,21 @@ def test_garbled_spice_values_fail(text):
 
 
 def test_wire_capacitance_of_one_cell(tmp_path):
-    path = netlist(tmp_path)
-    assert probes.wire_capacitance(path, "tdc_delay_line", "t1") == pytest.approx(1.4e-15)
-    assert probes.wire_capacitance(path, "tdc_delay_line", "t1", "c1") == pytest.approx(0.2e-15)
-    assert probes.wire_capacitance(path, "tdc_delay_line", "c1") == pytest.approx(1.3e-15)
-    assert probes.wire_capacitance(path, "other", "t1") == pytest.approx(1e-12)
+    line = probes.cell_capacitors(netlist(tmp_path), "tdc_delay_line")
+    assert probes.wire_capacitance(line, "t1") == pytest.approx(1.4e-15)
+    assert probes.wire_capacitance(line, "t1", "c1") == pytest.approx(0.2e-15)
+    assert probes.wire_capacitance(line, "c1", "t1") == pytest.approx(0.2e-15)
+    assert probes.wire_capacitance(line, "c1") == pytest.approx(1.3e-15)
+    other = probes.cell_capacitors(netlist(tmp_path), "other")
+    assert probes.wire_capacitance(other, "t1") == pytest.approx(1e-12)
 
 
 def test_wire_capacitance_garbled_netlist_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        probes.wire_capacitance(netlist(tmp_path), "tdc_saff", "t1")
+        probes.cell_capacitors(netlist(tmp_path), "tdc_saff")
     with pytest.raises(MeasurementError):
-        probes.wire_capacitance(netlist(tmp_path, LINE + LINE), "tdc_delay_line", "t1")
+        probes.cell_capacitors(netlist(tmp_path, LINE + LINE), "tdc_delay_line")
     with pytest.raises(MeasurementError):
-        probes.wire_capacitance(netlist(tmp_path, LINE.replace("1.1f", "1.1 fF")), "tdc_delay_line", "c1")
+        probes.cell_capacitors(netlist(tmp_path, LINE.replace("1.1f", "1.1 fF")), "tdc_delay_line")
     with pytest.raises(MeasurementError):
-        probes.wire_capacitance(netlist(tmp_path, LINE.replace("c1 vdd 1.1f", "c1 vdd")), "tdc_delay_line", "c1")
+        probes.cell_capacitors(netlist(tmp_path, LINE.replace("c1 vdd 1.1f", "c1 vdd")), "tdc_delay_line")
