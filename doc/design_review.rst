@@ -288,8 +288,8 @@ another.
        settings in the same deck, two conversions for the forced run and
        the power figure from the second of two conversions.
      - The CPU time that ``.ci/run`` prints, with each bench's share in
-       the README: 191 CPU minutes on the EPYC host, since the detector and
-       dnl repairs (DR18, DR25) cost more than the cuts saved. Still open
+       the README: 165 CPU minutes on the EPYC host, since the detector and
+       dnl repairs (DR18, DR25) took back most of what the cuts saved. Still open
        (pending, ``ci_time``).
    * - DR21
      - The tap buffer's first-stage PMOS was 0.68 um against a 0.6 um NMOS,

@@ -94,25 +94,27 @@ PMOS was resized and the sweep was split. Detector and sweep give the same class
 The SAFF, stop tree and tap buffer benches at two of those corners are in
 `doc/crossings_blocks.md` (schematic).
 
-The table's figures are from the clean-clone CI of this state on an 8-core EPYC host, with one
-low-priority sweep of a second clone on the machine. It ended SIGNOFF OPEN on
+The table's figures are from the clean-clone CI of this state on an 8-core EPYC host, alone on the
+machine. It ended SIGNOFF OPEN on
 `signoff/anktdc.toml`, with only pending rows open, and SIGNOFF PASS on `signoff/delay_line.toml`.
-`.ci/run` printed 1855 s of wall time and 11476 s of CPU time (191 CPU minutes). Summed from its
+`.ci/run` printed 1646 s of wall time and 9897 s of CPU time (165 CPU minutes). Summed from its
 run folders, each run's time from its deck to its last log line, the shares were:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| `sweep` | 3 | 76.3 |
-| `dnl` | 40 | 50.8 |
-| `detector` | 123 | 46.9 |
-| `sweep_forced` | 3 | 8.4 |
-| `line` | 3 | 5.3 |
-| `power` | 1 | 2.8 |
+| `sweep` | 3 | 67.9 |
+| `dnl` | 40 | 44.0 |
+| `detector` | 123 | 39.0 |
+| `sweep_forced` | 3 | 6.0 |
+| `line` | 3 | 4.3 |
+| `power` | 1 | 2.1 |
 | planted capture-edge fault (`detector`) | 3 | 0.9 |
 | `saff_hold` | 3 | 0.2 |
 
 The clean-clone CI of the previous state took 178 CPU minutes on a host of the same kind, so this
-is over it and over the architecture's CI budget, and stands on the pending list (`ci_time`). The split sweep took 0.66 of
+is not 0.8 of it and is over the architecture's CI budget of about 150, so it stands on the pending
+list (`ci_time`). On a 2-core machine of the slower kind it would take about 165 x 1.6 / 2, some
+130 minutes, over the 120 allowed. The split sweep took 0.66 of
 the former sweep's CPU time at typical, side by side, and the power run about a third. The
 detector's tighter truncation control costs about 1.6 times a run, the dnl bench's offsets deck
 with the macro's clock tree and tap outputs 1.31 times, and both keep Sparse, since KLU failed an

@@ -338,12 +338,12 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   been shown. Not mended: the sweep's post script now prints the bounds
   (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`), and the step stands on the pending list. The
   sweep's INL and the dnl bench leave it out.
-- **The CI cuts did not make up for the repaired benches.** KLU, the split sweep, a two-conversion
+- **The CI cuts fell short once the benches were repaired.** KLU, the split sweep, a two-conversion
   power run and a two-conversion forced run cut the whole-circuit runs: side by side at typical the
   sweep took 1,633 CPU s against 2,485 s. The detector's chgtol of 2 fC, needed to read the RC line
   within 0.5 % of a 10 ps step, costs about 1.6 times a run over 123 runs, and the dnl offsets deck
   on the macro's clock tree and tap outputs 1.31 times over 40 samples, and both went back to Sparse
-  after KLU failed an operating point in each. The clean-clone CI of this state printed 191 CPU
-  minutes and 1855 s on an 8-core EPYC host (sweep 76.3, dnl 50.8, detector 46.9, sweep_forced 8.4,
-  line 5.3, power 2.8), against 178 for the previous state. Not mended: `ci_time` stays on the
+  after KLU failed an operating point in each. The clean-clone CI of this state printed 165 CPU
+  minutes and 1646 s on an 8-core EPYC host (sweep 67.9, dnl 44.0, detector 39.0, sweep_forced 6.0,
+  line 4.3, power 2.1), against 178 for the previous state and the 140 that 0.8 of it would be. Not mended: `ci_time` stays on the
   pending list with these figures.
