@@ -16,10 +16,11 @@ Bhalf half 0 V={vdd/2}
 
 * stimulus through kit drivers on their own supply
 * stop_step slows the stop period, so skew steps from stop_first each conversion
+* The first start edge comes 0.1 ns after lead_in, which must end 3 ns before a clock edge.
 Vclk clk_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 Vrst rst_src 0 pwl(0 0 5.5n 0 5.55n {vdd})
-Vstart start_src 0 pulse(0 {vdd} 52.1n 50p 50p 4n 10n)
-Vstop stop_src 0 pulse(0 {vdd} {52.1n + stop_first} 50p 50p 2n {10n + stop_step})
+Vstart start_src 0 pulse(0 {vdd} {lead_in + 0.1n} 50p 50p 4n 10n)
+Vstop stop_src 0 pulse(0 {vdd} {lead_in + 0.1n + stop_first} 50p 50p 2n {10n + stop_step})
 Vovr_en ovr_en_src 0 {force * vdd}
 Vovr1 ovr1_src 0 {force * vdd}
 Xdrv_clk clk_pin clk_src vddd 0 sg13g2_buf_4

@@ -48,15 +48,28 @@ Xload_cls0 load0 load0_n clk cls0 rst_n vdd 0 sg13g2_dfrbp_1
 * a fifth of the run; source stepping finds a point in fewer iterations.
 * Each device of an RC stage holds a few femtocoulombs, below the default chgtol of 10 fC, so the
 * truncation check judged them by chgtol and tap 29 read 2.5 % to 3.1 % late against a 10 ps step.
-* A 2 fC chgtol keeps it within 0.5 % at the named corners.
+* A 2 fC chgtol keeps it within 0.5 % at the named corners. It is set from just before edge 2,
+* where the precharge lets go of the line, until tap 29 has crossed at slow. After that only logic
+* levels are read, so the run ends at the default chgtol and trtol.
 * Sparse, not KLU: with KLU, source stepping failed on a mismatch sample's operating point and
-* only the transient fallback found one.
-.option method=trap reltol=1e-3 trtol=1 chgtol=2e-15 noopiter gminsteps=0 sparse
+* only the transient fallback found one. KLU after dynamic gmin stepping converged on every run
+* but took as long.
+.option method=trap reltol=1e-3 trtol=1 noopiter gminsteps=0 sparse
 .tran 10p 51.5n 0 500p
 .control
 set num_threads=1
 save cls1 cls0 launch tap24 tap29 half expected xsequencer.capture_clk en3 en3_b en4 en4_b
+
+* tight charge tolerance while the line runs
+stop when time > 24.5n
 run
+delete all
+option chgtol=2e-15
+stop when time > 44.5n
+resume
+delete all
+option chgtol=1e-14 trtol=7
+resume
 
 let mid = v(half)[0]
 let expect = v(expected)[0]

@@ -6,9 +6,9 @@ Two short ngspice runs a sample, both on the sample's seed:
   has left tap 31, one stop edge. Each tap buffer's true/complement crossing, its
   differential slope there, and each SAFF's stop-tree clock arrival are probed.
 - offsets.sp: 31 separate SAFFs clocked as in the macro, by a copy of the stop input buffer and
-  tree from one edge, four SAFFs a leaf. Each SAFF's inputs come from its own copy of the tap
-  buffer's output inverters, loaded with the line's wiring, whose inputs swap in each step at the
-  tap slope and a little earlier than in the step before; q is read late in each step. Each
+  tree, four SAFFs a leaf and one edge a step. Each SAFF's inputs come from its own copy of the
+  tap buffer's output inverters, loaded with the line's wiring, whose inputs swap in each step at
+  the tap slope and a little earlier than in the step before; q is read late in each step. Each
   step's lead is measured at the SAFF's own pins against its own leaf clock, and the lead at
   which a SAFF turns to 1 is its timing offset, which moves its transition.
 
@@ -38,10 +38,18 @@ FIRST_EDGE = 1e-9
 # SAFFs and tree): the staircase is centred on them.
 SAMPLING_DELAY = {"typical": 44.9e-12, "slow": 69.4e-12, "fast": 29.9e-12}
 TAP_OUTPUT_DELAY = {"typical": 31.1e-12, "slow": 49.2e-12, "fast": 21.6e-12}
-# How far ahead of that instant the inputs cross: 2 ps a step (0.04 LSB at slow) within 14 ps,
-# coarser beyond. A static staircase at mid-supply was tried first: at slow some SAFFs did not
-# decide within a clock phase, and about one SAFF a sample read the same from -85 mV to +115 mV.
-LEADS = np.r_[-40e-12, -30e-12, -20e-12, np.arange(-14e-12, 14e-12 + 1e-15, 2e-12), 20e-12, 30e-12, 40e-12]
+# Leaf clock mid-point after the stop pin's, on the copied tree with no mismatch, from the same
+# deck. The staircase is timed from it, not from the macro's leaves: the two trees draw their
+# mismatch apart, so the macro's arrival says nothing of the copy's and only adds its own 5 ps
+# spread. The copy's ideal 40 ps stop edge reaches the leaves 7 ps sooner than the macro's pin
+# driver at slow, and edges after the first come 2.3 ps sooner still, since the 350 ps low phase
+# leaves the tree and SAFFs short of settled. These figures are for those later edges.
+LEAF_DELAY = {"typical": 284.8e-12, "slow": 440.9e-12, "fast": 198.9e-12}
+# How far ahead of the sampling instant the inputs cross: 2 ps a step (0.04 LSB at slow) from
+# -10 ps to +14 ps, where the mismatch moves the thresholds, coarser beyond. A static staircase at
+# mid-supply was tried first: at slow some SAFFs did not decide within a clock phase, and about
+# one SAFF a sample read the same from -85 mV to +115 mV.
+LEADS = np.r_[-40e-12, -18e-12, np.arange(-10e-12, 14e-12 + 1e-15, 2e-12), 20e-12, 40e-12]
 SAMPLE_AT = 0.9  # q read 0.9 period after each rising leaf clock
 WINDOW = 0.15  # each step's input crossing is searched from this share of a period before its leaf clock
 SLOPE_SPAN = 2e-12
@@ -151,7 +159,8 @@ def transitions_deck(header, netlist, ovr1, ovr0):
         "",
         "* The operating point fails direct Newton and both gmin stepping methods; source stepping",
         "* finds it, so it starts there: the same point in a few per cent of the iterations.",
-        "* Sparse, not KLU: with KLU, source stepping failed on a mismatch sample at slow.",
+        "* Sparse, not KLU: with KLU, source stepping failed on a mismatch sample at slow, and KLU",
+        "* after dynamic gmin stepping converged on every sample but took as long.",
         ".option method=trap reltol=1e-3 trtol=1 noopiter gminsteps=0 sparse",
         ".tran 10p 2.8n",
         ".control",
@@ -202,7 +211,7 @@ def offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring):
         *preamble("anktdc dnl sample, SAFF timing offsets on a staircase", header, netlist),
         *tap_output_cell(),
         "",
-        "* stop edge into copies of the input buffer and the stop tree, four SAFF clocks a leaf",
+        "* stop edges into copies of the input buffer and the stop tree, four SAFF clocks a leaf",
         f"Vstop stop_pin 0 pulse(0 {{vdd}} {FIRST_EDGE - 20e-12:.4e} 40p 40p {PERIOD / 2 - 40e-12:.4e} {PERIOD:.4e})",
         "Xbuf_stop stop_pin stop_i vdd 0 tdc_inbuf",
         "Xtree stop_i ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stop_out vdd 0 tdc_stop_tree",
@@ -213,6 +222,9 @@ def offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring):
         f"Vfall fall 0 pwl({input_swaps(ramp, sampling - output_delay, False, clock)})",
         *saffs,
         "",
+        "* Each latch starts at 0, as the first step leaves it. At slow, one that the operating point",
+        "* had left at 1 was still flipping when its clock fell and read between levels.",
+        ".ic " + " ".join(f"v(qo{k})=0" for k in range(1, TAPS + 1)),
         ".option method=trap reltol=1e-3 trtol=1 sparse",
         f".tran 10p {end:.4e}",
         ".control",
@@ -294,9 +306,9 @@ def main():
         sys.exit(f"the dnl bench's staircase is centred for {sorted(SAMPLING_DELAY)} only, not {corner}")
     sampling, output_delay = SAMPLING_DELAY[corner], TAP_OUTPUT_DELAY[corner]
 
-    # the copied tree's first leaf edge is expected where the macro's leaves rose after its stop pin
     arrivals = probes.series(indexed, "clock", [(0, k) for k in range(1, TAPS + 1)])
-    clock = FIRST_EDGE + float(np.mean(arrivals)) - probes.series(indexed, "off", [0])[0]
+    clock_delay = float(np.mean(arrivals)) - probes.series(indexed, "off", [0])[0]
+    clock = FIRST_EDGE + LEAF_DELAY[corner]
     wiring = tap_wiring(netlist)
     _, indexed = simulate(folder, "offsets", offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring))
     steps = [[(k, i) for i in range(len(LEADS))] for k in range(1, TAPS + 1)]
@@ -307,9 +319,11 @@ def main():
         sys.exit("an input crossing or a leaf clock was not found in its step; see offsets.log")
     leads = offsets.measured_thresholds(q_levels, lead_levels, vdd)
     worst = offsets.worst_dnl(transitions, leads)
-    scheduled = clock + np.arange(len(LEADS)) * PERIOD + sampling - output_delay - LEADS
+    scheduled_clocks = clock + np.arange(len(LEADS)) * PERIOD
+    scheduled = scheduled_clocks + sampling - output_delay - LEADS
     tap_ramp = 2 * vdd / float(np.mean(probes.series(indexed, "slope", range(1, TAPS + 1))))
     leaf_rise = probes.series(indexed, "leaf_rise", range(8))
+    leaf_clocks = lead_levels + crossings - sampling
     odd, even = leads[0::2], leads[1::2]
 
     print(f"lsb_ps = {linearity.lsb(transitions) * 1e12:.3f}")
@@ -317,7 +331,8 @@ def main():
     print(f"tap_ramp_ps = {tap_ramp * 1e12:.2f}")
     print(f"tap_output_delay_ps = {float(np.mean(crossings - scheduled)) * 1e12:.2f}")
     print(f"tap_wiring_ff = {float(np.mean(np.sum(wiring, axis=1))) * 1e15:.3f}")
-    print(f"clock_delay_ps = {(clock - FIRST_EDGE) * 1e12:.2f}")
+    print(f"clock_delay_ps = {clock_delay * 1e12:.2f}")
+    print(f"clock_error_ps = {float(np.mean(leaf_clocks - scheduled_clocks)) * 1e12:.2f}")
     print(f"leaf_rise_ps = {float(np.mean(leaf_rise)) * 1e12:.2f}")
     print(f"offset_mean_ps = {np.mean(leads) * 1e12:.3f}")
     print(f"offset_sigma_ps = {np.std(leads) * 1e12:.3f}")

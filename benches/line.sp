@@ -14,7 +14,7 @@ Ven3_b en3_b 0 {vdd * (1 - min(expected_class, 1))}
 Ven4 en4 0 {vdd * max(expected_class - 1, 0)}
 Ven4_b en4_b 0 {vdd * (1 - max(expected_class - 1, 0))}
 
-* three start edges 10 ns apart; the last is timed, clear of the first edge after idle
+* two start edges 10 ns apart; the second is timed, clear of the first edge after idle
 Vstart start_src 0 pulse(0 {vdd} 1n 50p 50p 4n 10n)
 Xdrv start_pin start_src vddd 0 sg13g2_buf_4
 Xbuf start_pin start_i vdd 0 tdc_inbuf
@@ -63,13 +63,13 @@ Xload31 ck_low t31 c31 q31 qb31 vdd 0 tdc_saff
 Xloadd ck_low td cd qd qbd vdd 0 tdc_saff
 
 .option method=trap reltol=1e-3 trtol=1
-.tran 10p 24n
+.tran 10p 14n
 .control
 set num_threads=1
 save start_pin half t1 c1 t31 c31
 run
 let mid = v(half)[0]
-meas tran t_start when v(start_pin)=$&mid rise=3
+meas tran t_start when v(start_pin)=$&mid rise=2
 meas tran t_first when v(t1)=v(c1) cross=1 from=$&t_start
 meas tran t_last when v(t31)=v(c31) cross=1 from=$&t_start
 let lsb_ps = (t_last - t_first) / 30 * 1e12

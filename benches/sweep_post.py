@@ -4,8 +4,10 @@
 Every conversion j is probed on its own: its start and stop pin edges, each tap buffer's
 crossing, each SAFF's clock arrival, and q 1.0 ns after stop. Each code is checked against the
 transitions of its own conversion, and the bits bound how much later odd SAFFs sample than even
-ones. LSB and INL come from the accurate transient's conversions after the first after idle,
-whose edge runs slow. With --lsb-only the deck has one transient and only its LSB is printed.
+ones. LSB and INL come from the conversions at accurate settings that follow the sweep. With
+--lsb-only the deck has no accurate part, and its LSB comes from the conversions after the first
+after idle, whose edge runs slow. With --fine-only only the figures of the accurate part are
+printed, for the time-step check of that part.
 """
 
 import argparse
@@ -29,28 +31,32 @@ def conversions(indexed, tag=""):
     return steps
 
 
-def delays(indexed, tag=""):
-    """Transitions averaged over the conversions after the first; LSB of each printed."""
-    table = probes.conversion_transitions(indexed, len(conversions(indexed, tag)), tag)
-    if len(table) < 2:
-        raise linearity.MeasurementError("the LSB needs a conversion after the first")
-    transitions = table[1:].mean(axis=0)
-    print(f"lsb_ps = {linearity.lsb(transitions) * 1e12:.3f}")
-    print(f"lsb_first_ps = {linearity.lsb(table[0]) * 1e12:.3f}")
-    return transitions
+def transition_table(indexed, tag=""):
+    return probes.conversion_transitions(indexed, len(conversions(indexed, tag)), tag)
 
 
-def main(folder, lsb_only):
+def main(folder, lsb_only, fine_only):
     _, indexed = probes.read_probes(folder / "run.log")
+    table = transition_table(indexed)
     if lsb_only:
-        delays(indexed)
+        if len(table) < 2:
+            raise linearity.MeasurementError("the LSB needs a conversion after the first")
+        print(f"lsb_ps = {linearity.lsb(table[1:].mean(axis=0)) * 1e12:.3f}")
+        print(f"lsb_first_ps = {linearity.lsb(table[0]) * 1e12:.3f}")
         return
 
-    accurate = delays(indexed, "_fine")
+    fine = transition_table(indexed, "_fine")
+    accurate = fine.mean(axis=0)
+    print(f"lsb_ps = {linearity.lsb(accurate) * 1e12:.3f}")
+    if len(fine) > 1:
+        print(f"lsb_fine_spread_ps = {np.ptp([linearity.lsb(row) for row in fine]) * 1e12:.3f}")
+    print(f"lsb_first_ps = {linearity.lsb(table[0]) * 1e12:.3f}")
     print(f"inl_lsb = {abs(linearity.worst(linearity.endpoint_inl(accurate))):.4f}")
     print(f"dnl_lsb = {abs(linearity.worst(linearity.dnl(accurate))):.4f}")
+    if fine_only:
+        return
+
     steps = conversions(indexed)
-    table = probes.conversion_transitions(indexed, len(steps))
 
     skews = list(probes.series(indexed, "skew", steps))
     samples = probes.series(indexed, "sample", steps)
@@ -81,6 +87,7 @@ def main(folder, lsb_only):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("--lsb-only", action="store_true", help="one transient, LSB only")
+    parser.add_argument("--lsb-only", action="store_true", help="no accurate part, LSB only")
+    parser.add_argument("--fine-only", action="store_true", help="figures of the accurate part only")
     arguments = parser.parse_args()
-    main(Path(os.environ.get("SIGNOFF_DIR", ".")), arguments.lsb_only)
+    main(Path(os.environ.get("SIGNOFF_DIR", ".")), arguments.lsb_only, arguments.fine_only)

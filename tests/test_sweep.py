@@ -117,10 +117,11 @@ def test_post_script_on_ideal_case(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    # LSB and INL from the accurate transient after its first conversion, codes from the other
+    # LSB and INL from both accurate conversions, the first edge and codes from the 32 steps
     assert float(figures["lsb_ps"]) == pytest.approx(40.0, abs=0.01)
-    assert float(figures["lsb_first_ps"]) == pytest.approx(44.0, abs=0.2)
-    assert float(figures["lsb_codes_ps"]) == pytest.approx(40.4, abs=0.01)
+    assert float(figures["lsb_fine_spread_ps"]) == pytest.approx(0.16, abs=0.01)
+    assert float(figures["lsb_first_ps"]) == pytest.approx(44.44, abs=0.05)
+    assert float(figures["lsb_codes_ps"]) == pytest.approx(40.4 * (1 + 0.1 / 32), abs=0.01)
     assert float(figures["inl_lsb"]) == pytest.approx(0.0, abs=1e-3)
     # within the sampling delay fit, which the 60 ps steps resolve to about 10 ps
     assert float(figures["first_transition_lsb"]) == pytest.approx(47.0 / 40.0, abs=0.25)
@@ -175,8 +176,8 @@ def test_post_script_lsb_only_mode_leaves_out_the_first_conversion(tmp_path):
     made = subprocess.run([sys.executable, str(CASES / "make_sweep_case.py"), str(tmp_path)], capture_output=True, text=True)
     assert made.returncode == 0, made.stderr
     log = tmp_path / "run.log"
-    # one transient only: the case's accurate one, whose conversion 0 runs 10 % slow
-    kept = [line.replace("_fine ", " ") for line in log.read_text().splitlines() if "_fine " in line]
+    # no accurate part: the 32 steps alone, whose conversion 0 runs 10 % slow
+    kept = [line for line in log.read_text().splitlines() if "_fine " not in line]
     log.write_text("\n".join(kept) + "\n")
     result = subprocess.run(
         [sys.executable, str(ROOT / "benches" / "sweep_post.py"), "--lsb-only"],
@@ -186,7 +187,7 @@ def test_post_script_lsb_only_mode_leaves_out_the_first_conversion(tmp_path):
     )
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert float(figures["lsb_ps"]) == pytest.approx(40.0, abs=0.01)
+    assert float(figures["lsb_ps"]) == pytest.approx(40.4, abs=0.01)
     assert float(figures["lsb_first_ps"]) > 43.0
     assert "order_errors" not in figures
 

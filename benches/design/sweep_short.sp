@@ -1,4 +1,3 @@
-anktdc sweep's accurate part alone, three conversions
-.param force=0 stop_first=-100p stop_step=60p conversions=3 fine_conversions=0 max_step=0.5n
+anktdc sweep's accurate part after one loose conversion, at the sweep's own accurate stops
+.param force=0 lead_in=52n stop_first=1.76n stop_step=60p conversions=1 fine_conversions=2 max_step=0.5n
 .include ../sweep_body.inc
-.option reltol=5e-4 trtol=0.5

@@ -75,22 +75,22 @@ schematics.
 | Rising against falling tap sampling instant at slow, 4 legs | none | 5.8 ps | `make design BENCH=tap_aperture CORNER=slow` (schematic) |
 
 The sweep reads its codes from 32 steps at reltol 1e-3 and trtol 1, which read the line about 1 %
-slow but give codes that agree with their own conversion's probes. Its LSB and INL come from a
-second transient in the same deck, three conversions at reltol 5e-4 and trtol 0.5, of which the
-two after the first count. That part alone (`sweep_short`) reads within 0.5 % of a 10 ps maximum
-step (`sweep_step`) at each corner: +0.08 %, +0.42 % and -0.26 % at typical, slow and fast
-(37.548 against 37.517 ps, 47.253 against 47.057 ps, 35.842 against 35.937 ps, extracted, run with
-`signoff sim benches/crossings.toml sweep_short --corner C` and the same for `sweep_step`, before
-the leg decoder's drivers were enlarged, which moved the typical LSB by 0.01 ps). The
-forced-class run keeps the loose settings, which read about 1 % slow and only feed the spread goal.
-The detector bench keeps reltol 1e-3 and trtol 1 with a chgtol of 2 fC, which reads tap 29 within
-0.5 % of a 10 ps maximum step at each named corner (+0.24 %, +0.44 % and +0.04 % at typical, slow
-and fast, schematic, before the decoder's drivers were enlarged, after which this CI read tap 29
-at 5.309, 8.789 and 3.621 ns against 5.309, 8.788 and 3.621 ns before). The detector's class and the whole sweep at every crossing of the supply and
-temperature range, and at five dies next to a class threshold, are in `doc/crossings.md`
-(extracted, made by `benches/crossings.py` outside CI). Its detector rows and its sweep at
-ss 1.32 V 60 C are of this state. The other sweep rows were run before the tap buffer's first
-PMOS was resized and the sweep was split. Detector and sweep give the same class at every point.
+slow but give codes that agree with their own conversion's probes. Its LSB and INL come from one
+more conversion in the same transient at reltol 5e-4 and trtol 0.5, whose stop comes after tap 31.
+That part (`sweep_short`, one loose conversion and two accurate ones at the same stops) reads
+within 0.5 % of a 10 ps maximum step (`sweep_step`) at each corner: 37.538 against 37.480 ps at
+typical (+0.15 %), 47.218 against 47.003 ps at slow (+0.46 %) and 35.907 against 35.870 ps at fast
+(+0.10 %), extracted, run with `signoff sim benches/crossings.toml sweep_short --corner C` and the
+same for `sweep_step`. The forced-class run keeps the loose settings, which read about 1 % slow
+and only feed the spread goal. The detector bench runs at reltol 1e-3 and trtol 1 and takes a
+chgtol of 2 fC from just before the precharge lets go of the RC line until tap 29 has crossed at
+slow. It reads tap 29 at 5.309, 8.783 and 3.621 ns at typical, slow and fast, +0.22 %, +0.39 % and
++0.03 % against a 10 ps maximum step (schematic). The detector's class and the whole sweep at
+every crossing of the supply and temperature range, and at five dies next to a class threshold,
+are in `doc/crossings.md` (extracted, made by `benches/crossings.py` outside CI). Its detector rows are of this state. Its
+sweep at ss 1.32 V 60 C was run with the sweep's accurate conversions after idle, before they
+moved after the 32 steps, and the other sweep rows before the tap buffer's first PMOS was resized
+and the sweep was split. Detector and sweep give the same class at every point.
 The SAFF, stop tree and tap buffer benches at two of those corners are in
 `doc/crossings_blocks.md` (schematic).
 

@@ -347,3 +347,58 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   minutes and 1646 s on an 8-core EPYC host (sweep 67.9, dnl 44.0, detector 39.0, sweep_forced 6.0,
   line 4.3, power 2.1), against 178 for the previous state and the 140 that 0.8 of it would be. Not mended: `ci_time` stays on the
   pending list with these figures.
+- **The sweep ran its 52 ns lead-in twice.** The accurate part was a second transient, so it
+  simulated the detector's four cycles again at reltol 5e-4 and trtol 0.5 and then three
+  conversions, of which the first after idle was thrown away. Fix: the same transient stops half a
+  nanosecond before the start edge after the 32 steps, takes reltol 5e-4 and trtol 0.5 and goes on
+  for one more conversion, whose stop comes 1.82 ns after its start, after tap 31 at every corner.
+  Its SAFFs are in precharge as the edge passes each tap, as they are ahead of the stop in every
+  conversion, where the early stops of the old accurate conversions had the edge run past decided
+  latches. Side by side at typical, with two accurate conversions, the whole sweep took 1,234 CPU s
+  against 1,311 s and read 37.550 ps against 37.557 ps, INL 0.065 against 0.088 LSB, with the same
+  codes (`sweep`, extracted). The two accurate conversions agreed within 0.033 ps, so the sweep keeps
+  one, and the run ends 3.5 ns into it, once its SAFF clocks have risen. Its time step (`sweep_short`, one loose conversion and two accurate ones at the sweep's
+  accurate stops, against `sweep_step` at a 10 ps maximum step) reads 37.538 against 37.480 ps at
+  typical (+0.15 %), 47.218 against 47.003 ps at slow (+0.46 %) and 35.907 against 35.870 ps at
+  fast (+0.10 %), extracted.
+- **The detector bench held its 2 fC chgtol for the whole run.** Only the launched edge in the RC
+  line needs it. Fix: the deck stops at 24.5 ns, before edge 2 lets the precharge go, sets the
+  tight chgtol, and returns to the default at 44.5 ns, after tap 29 has crossed at slow. A first cut
+  that tightened it only from 34.5 ns moved tap 29 at typical by +0.14 %, because the floating
+  precharged line was then integrated loosely for 10 ns, and ngspice's default trtol of 7 before
+  24.5 ns did the same. After 44.5 ns only logic levels are read, so the run ends at the default
+  chgtol and trtol. The final deck takes 0.80, 0.73 and 0.82 of the iterations at typical, slow
+  and fast (3,948 against 4,948, 3,772 against 5,164, 4,700 against 5,719) and reads tap 29 at 5.309, 8.783 and 3.621 ns, +0.22 %, +0.39 % and +0.03 % against
+  the 10 ps step (`detector`, schematic). All 41 runs at slow (the named corner and 40 mismatch
+  samples at 1.08 V) give the previous CI's class, class read and invalid flag, with tap 29 within
+  0.09 %, and the crossing table's 20 detector points give their earlier classes.
+- **The dnl staircase was centred on the macro's stop tree, not on its copy.** The offsets deck
+  timed its steps from the macro's mean leaf arrival, but its SAFFs are clocked by a copy of the
+  tree with its own mismatch draw. Over the 40 CI samples at slow the copy's leaves rose 10.2 ps
+  before the macro's on average, with 6.5 ps sd between samples (no correlation between the two),
+  so on the staircase the thresholds ran from -10.8 ps to +36.3 ps and 30 % of them were read on the
+  6 ps and 10 ps coarse steps. With no mismatch, 7.1 ps of the gap is the copy's ideal 40 ps stop
+  edge against the macro's pin driver, and 2.3 ps comes from edges after the first, which find the
+  tree and SAFFs short of settled after the 350 ps low phase. A copy driven by `sg13g2_buf_4` was
+  tried and centred the first edge to 0.01 ps, but the driver brings 2.9 ps sd of mismatch of its
+  own. Fix: the steps are timed from the copy's nominal leaf delay at the corner (441 ps at slow),
+  the fine part runs from -10 ps to +14 ps in 2 ps steps with steps at -40, -18, +20 and +40 ps, 17
+  steps in place of 21, and every copy latch starts at 0 (in sample 8 one that the operating point
+  left at 1 was still flipping when its clock fell at the first step). On six samples at slow
+  chosen for their extreme trees, thresholds and DNL (8, 11, 12, 25, 27, 30), 30 or 31 of the 31
+  thresholds now fall on 2 ps steps in five, 18 in sample 25 (slowest copy tree), against 0 to 31
+  before. Worst abs(DNL) moved from 0.265, 0.388, 0.243, 0.212, 0.318, 0.286 to 0.209, 0.261, 0.240,
+  0.212, 0.325, 0.241 LSB, all within 0.6 LSB (`dnl` at slow, extracted transitions). The offsets
+  deck took 0.90 of its CPU time on those samples, on a shared machine.
+- **The forced-class sweep and the line bench idled longer than their figures need.** The override
+  holds the class from reset, so `sweep_forced` starts its conversions 12 ns into the run, not 52 ns,
+  and reads 37.823 ps against 37.827 ps at typical (`sweep_forced`, extracted). The line bench times
+  its second start edge, not its third: 47.020 ps at slow, as in the last CI (`line`, extracted).
+- **KLU back in the detector and dnl decks saved nothing.** Without `gminsteps=0`, dynamic gmin
+  stepping finds the operating point under KLU on all 123 detector runs and all 40 dnl samples (both
+  decks) of the last CI, with no fallback, where source stepping alone failed on one of each. But
+  device evaluation is about 90 % of a detector run, and the gmin steps add about 290 Newton
+  iterations a run: nine detector runs took 189.3 CPU s against 189.6 s with Sparse, and four dnl
+  samples 287.8 s against 274.1 s, on a shared machine. The figures matched to 0.1 % but for two
+  that moved with the operating point's method (tap 24 of slow sample 22 by 0.104 %). Both decks
+  keep Sparse with source stepping.
