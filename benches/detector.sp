@@ -50,7 +50,8 @@ Xload_cls0 load0 load0_n clk cls0 rst_n vdd 0 sg13g2_dfrbp_1
 * truncation check judged them by chgtol and tap 29 read 2.5 % to 3.1 % late against a 10 ps step.
 * A 2 fC chgtol keeps it within 0.5 % at the named corners. It is set from just before edge 2,
 * where the precharge lets go of the line, until tap 29 has crossed at slow. After that only logic
-* levels are read, so the run ends at the default chgtol and trtol.
+* levels are read, so the run ends at the default chgtol. The default trtol of 7 there stopped two
+* mismatch runs on a time step too small.
 * Sparse, not KLU: with KLU, source stepping failed on a mismatch sample's operating point and
 * only the transient fallback found one. KLU after dynamic gmin stepping converged on every run
 * but took as long.
@@ -68,7 +69,7 @@ option chgtol=2e-15
 stop when time > 44.5n
 resume
 delete all
-option chgtol=1e-14 trtol=7
+option chgtol=1e-14
 resume
 
 let mid = v(half)[0]

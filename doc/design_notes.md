@@ -367,8 +367,10 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   that tightened it only from 34.5 ns moved tap 29 at typical by +0.14 %, because the floating
   precharged line was then integrated loosely for 10 ns, and ngspice's default trtol of 7 before
   24.5 ns did the same. After 44.5 ns only logic levels are read, so the run ends at the default
-  chgtol and trtol. The final deck takes 0.80, 0.73 and 0.82 of the iterations at typical, slow
-  and fast (3,948 against 4,948, 3,772 against 5,164, 4,700 against 5,719) and reads tap 29 at 5.309, 8.783 and 3.621 ns, +0.22 %, +0.39 % and +0.03 % against
+  chgtol. A trtol of 7 there as well stopped 2 of the 120 mismatch runs of a clean-clone CI on a
+  time step too small after edge 4 (slow sample 31, fast sample 24), which pass at trtol 1. The
+  final deck takes 0.83, 0.77 and 0.85 of the iterations at typical, slow and fast (4,100 against
+  4,948, 3,975 against 5,164, 4,886 against 5,719) and reads tap 29 at 5.309, 8.783 and 3.621 ns, +0.22 %, +0.39 % and +0.03 % against
   the 10 ps step (`detector`, schematic). All 41 runs at slow (the named corner and 40 mismatch
   samples at 1.08 V) give the previous CI's class, class read and invalid flag, with tap 29 within
   0.09 %, and the crossing table's 20 detector points give their earlier classes.
