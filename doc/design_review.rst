@@ -263,10 +263,13 @@ another.
        60 C it read one class slower than the whole sweep.
      - high
      - chgtol 2 fC in the detector deck, since each RC stage holds only a
-       few femtocoulombs (reltol 1e-3, trtol 1 and the 500 ps step kept).
+       few femtocoulombs (reltol 1e-3, trtol 1 and the 500 ps step kept),
+       from 24.5 ns, before the precharge lets the line go, to 44.5 ns,
+       after tap 29 has crossed at slow.
      - ``detector`` against the same deck at a 10 ps maximum step
-       (schematic): +0.24 %, +0.44 % and +0.04 % at typical, slow and
-       fast, +0.24 % at tt 1.32 V 105 C. The crossing table's 17 detector
+       (schematic): +0.22 %, +0.39 % and +0.03 % at typical, slow and
+       fast (+0.24 %, +0.44 %, +0.04 % with chgtol 2 fC throughout, and
+       +0.24 % then at tt 1.32 V 105 C). The crossing table's 17 detector
        points all give the sweep's class.
    * - DR19
      - The line bench's 33 SAFF loads took their clock from the undriven
@@ -342,4 +345,7 @@ another.
      - ``dnl`` at slow (extracted transitions): nominal offsets -3.00 ps on
        every SAFF before, 0.18 ps to 0.26 ps after (1.7 ps on leaf ck7),
        40 of 40 samples before and after, worst abs(DNL) 0.096 to 0.244
-       LSB before and 0.116 to 0.363 LSB after. CI's run is in the README.
+       LSB before and 0.116 to 0.363 LSB after. The staircase was then
+       timed from the macro's tree, 10 ps off the copy's, and is now timed
+       from the copy's nominal leaf delay (design notes). CI's run is in
+       the README.
