@@ -286,14 +286,16 @@ another.
      - high
      - KLU in every deck but the detector's and dnl's (Sparse there,
        since KLU's source stepping failed on two mismatch samples), the
-       sweep's 32 steps at reltol 1e-3 and trtol 1
-       with LSB and INL from a three-conversion transient at the accurate
-       settings in the same deck, two conversions for the forced run and
-       the power figure from the second of two conversions.
+       sweep's 32 steps at reltol 1e-3 and trtol 1 with LSB and INL from
+       one accurate conversion after them in the same transient, the
+       detector's tight chgtol only while its line runs, a 17-step dnl
+       staircase, two conversions for the forced run and the power figure
+       from the second of two conversions.
      - The CPU time that ``.ci/run`` prints, with each bench's share in
-       the README: 165 CPU minutes on the EPYC host, since the detector and
-       dnl repairs (DR18, DR25) took back most of what the cuts saved. Still open
-       (pending, ``ci_time``).
+       the README: 161 CPU minutes on the EPYC host, about 144 at the host
+       speed of the CI before from side-by-side ratios, since the detector
+       and dnl repairs (DR18, DR25) took back much of what the cuts saved.
+       Still open (pending, ``ci_time``).
    * - DR21
      - The tap buffer's first-stage PMOS was 0.68 um against a 0.6 um NMOS,
        so t and c crossed 64 mV lower on falling taps than on rising ones

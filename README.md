@@ -53,22 +53,22 @@ schematics.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| LSB at typical, slow, fast (detector sets the legs) | 36 ps to 44 ps at typical, 30 ps to 54 ps at each corner | 37.56, 47.25, 35.84 ps | CI, `sweep`, accurate transient (extracted) |
-| Time step of that transient against a 10 ps maximum step | within 0.5 % (design target) | +0.08 %, +0.42 %, -0.26 % | `sweep_short` and `sweep_step` at C (extracted) |
-| LSB at typical, slow, fast, class forced to typical | none (input to the spread goal) | 37.83, 60.60, 25.31 ps | CI, `sweep_forced` (extracted, reltol 1e-3) |
-| LSB spread with the detector against forced | at most 0.7 | 0.323 | CI, goal `lsb_spread_ratio` (extracted) |
+| LSB at typical, slow, fast (detector sets the legs) | 36 ps to 44 ps at typical, 30 ps to 54 ps at each corner | 37.57, 47.23, 35.93 ps | CI, `sweep`, accurate conversion (extracted) |
+| Time step of that conversion against a 10 ps maximum step | within 0.5 % (design target) | +0.15 %, +0.46 %, +0.10 % | `sweep_short` and `sweep_step` at C (extracted) |
+| LSB at typical, slow, fast, class forced to typical | none (input to the spread goal) | 37.82, 60.62, 25.31 ps | CI, `sweep_forced` (extracted, reltol 1e-3) |
+| LSB spread with the detector against forced | at most 0.7 | 0.320 | CI, goal `lsb_spread_ratio` (extracted) |
 | LSB stretch band at every corner | 34 ps to 48 ps | met at all three corners | CI, `sweep` (extracted) |
-| Endpoint INL at typical, slow, fast | ±1.5 LSB | 0.088, 0.113, 0.120 LSB | CI, `sweep`, accurate transient (extracted) |
-| First transition at typical, slow, fast | 0 to 2 LSB (project row) | 1.16, 1.32, 1.20 LSB | CI, `sweep` (extracted) |
+| Endpoint INL at typical, slow, fast | ±1.5 LSB | 0.065, 0.071, 0.097 LSB | CI, `sweep`, accurate conversion (extracted) |
+| First transition at typical, slow, fast | 0 to 2 LSB (project row) | 1.18, 1.32, 1.20 LSB | CI, `sweep` (extracted) |
 | Code span (highest minus lowest code) at typical, slow, fast | 31 codes | 31, 31, 31 | CI, `sweep` (extracted) |
 | Conversions out of order at typical, slow, fast | 0 | 0, 0, 0 | CI, `sweep` (extracted) |
 | Conversions with q unsettled 1.0 ns after stop | 0 (project row) | 0, 0, 0 | CI, `sweep` (extracted) |
-| Line alone, LSB at typical, slow, fast | 30 ps to 54 ps | 37.49, 47.02, 35.92 ps | CI, `signoff/delay_line.toml` bench `line` (extracted) |
+| Line alone, LSB at typical, slow, fast | 30 ps to 54 ps | 37.49, 47.02, 35.93 ps | CI, `signoff/delay_line.toml` bench `line` (extracted) |
 | DRC and LVS of the drawn line | zero errors, match | clean, match | CI, `signoff/delay_line.toml` |
 | Detector class error at typical, slow, fast | 0 | 0, 0, 0 | CI, `detector` (schematic) |
 | Enables settled after the capture edge at typical, slow, fast | before the read at 4.0 cycles (5 ns after capture) | none switch, 2.66 ns (en4), 1.33 ns (en3) | CI, `detector` (schematic) |
 | Detector at 1.08 V, 40 mismatch samples a corner | at most 1 class off, no invalid state | 1, 0, 1 class off at most (typical, slow, fast), no invalid state | CI, `detector` (schematic) |
-| DNL yield at slow, 40 mismatch samples | at least 0.95 with worst \|DNL\| at most 0.6 LSB | 1.0 (40 of 40), worst \|DNL\| 0.162 to 0.388 LSB | CI, `dnl` (extracted transitions) |
+| DNL yield at slow, 40 mismatch samples | at least 0.95 with worst \|DNL\| at most 0.6 LSB | 1.0 (40 of 40), worst \|DNL\| 0.153 to 0.325 LSB | CI, `dnl` (extracted transitions) |
 | Supply power at typical | at most 1.0 mW | 0.554 mW | CI, `power` (extracted) |
 | SAFF hold, 10 µs with swapped inputs at 105 °C | 0 flips | 0 at typical, slow, fast | CI, `saff_hold` (schematic) |
 | Stop tree delay and leaf skew at typical, slow, fast | 2 ps skew (design target) | 206, 325, 141 ps; 0.36, 0.63, 0.22 ps | `make design BENCH=stop_tree CORNER=C` (schematic) |
@@ -95,32 +95,34 @@ The SAFF, stop tree and tap buffer benches at two of those corners are in
 `doc/crossings_blocks.md` (schematic).
 
 The table's figures are from the clean-clone CI of this state on an 8-core EPYC host, alone on the
-machine. It ended SIGNOFF OPEN on
-`signoff/anktdc.toml`, with only pending rows open, and SIGNOFF PASS on `signoff/delay_line.toml`.
-`.ci/run` printed 1646 s of wall time and 9897 s of CPU time (165 CPU minutes). Summed from its
-run folders, each run's time from its deck to its last log line, the shares were:
+machine. It ended SIGNOFF OPEN on `signoff/anktdc.toml`, with only pending rows open, and SIGNOFF
+PASS on `signoff/delay_line.toml`. `.ci/run` printed 1553 s of wall time and 9684 s of CPU time
+(161 CPU minutes). Summed from its run folders, each run's time from its deck to its last log
+line, the shares were these, against the CI of the state before on a host of the same kind:
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| `sweep` | 3 | 67.9 |
-| `dnl` | 40 | 44.0 |
-| `detector` | 123 | 39.0 |
-| `sweep_forced` | 3 | 6.0 |
-| `line` | 3 | 4.3 |
-| `power` | 1 | 2.1 |
-| planted capture-edge fault (`detector`) | 3 | 0.9 |
-| `saff_hold` | 3 | 0.2 |
+| Bench | Runs | CPU minutes | Before |
+|---|---|---|---|
+| `sweep` | 3 | 63.0 | 67.9 |
+| `dnl` | 40 | 43.3 | 44.0 |
+| `detector` | 123 | 42.7 | 39.0 |
+| `sweep_forced` | 3 | 4.3 | 6.0 |
+| `line` | 3 | 3.4 | 4.3 |
+| `power` | 1 | 2.5 | 2.1 |
+| planted capture-edge fault (`detector`) | 3 | 1.1 | 0.9 |
+| `saff_hold` | 3 | 0.2 | 0.2 |
 
-The clean-clone CI of the previous state took 178 CPU minutes on a host of the same kind, so this
-is not 0.8 of it and is over the architecture's CI budget of about 150, so it stands on the pending
-list (`ci_time`). On a 2-core machine of the slower kind it would take about 165 x 1.6 / 2, some
-130 minutes, over the 120 allowed. The split sweep took 0.66 of
-the former sweep's CPU time at typical, side by side, and the power run about a third. The
-detector's tighter truncation control costs about 1.6 times a run, the dnl bench's offsets deck
-with the macro's clock tree and tap outputs 1.31 times, and both keep Sparse, since KLU failed an
-operating point in each. The sweep prints bounds on how much later odd SAFFs sample than even
-ones (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`). At the three named corners this CI read
--2.05 to 15.50, -4.40 to 10.10 and 1.90 to 10.30 ps (extracted).
+The two CIs ran on the same kind of host at different times, and the host then gave the same work
+more CPU time under full load: eight copies at once of the slow detector run took 31.9 CPU s each,
+where that run took 21.8 s in the CI before. Old and new decks side by side on the host took 0.84
+of the CPU time for the slow sweep (0.82 of the Newton iterations), 0.89 for six detector runs
+(0.82 of the iterations), 0.96 for two dnl samples, 0.69 for the forced run and 0.63 for the line
+bench, with the power deck, unchanged, at 1.09 as the spread of such pairs. On the state before's
+shares that gives about 144 CPU minutes. Either figure is over 0.8 of the state before and over the
+architecture's CI budget of about 150 once the model, engine and flow are added, so the time stands
+on the pending list (`ci_time`). On a 2-core machine of the slower kind this CI would take about
+161 x 1.6 / 2, some 130 minutes, over the 120 allowed. The sweep prints bounds on how much later odd
+SAFFs sample than even ones (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`). At the three named
+corners this CI read -1.12 to 16.10, -4.40 to 10.10 and 1.90 to 10.30 ps (extracted).
 
 ## Tools
 

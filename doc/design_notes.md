@@ -188,7 +188,8 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   alone (`sweep_short`) reads within 0.5 % of a 10 ps maximum step (`sweep_step`) at each corner:
   37.548 ps against 37.517 ps at typical (+0.08 %), 47.253 ps against 47.057 ps at slow (+0.42 %)
   and 35.842 ps against 35.937 ps at fast (-0.26 %), extracted. The forced-class run keeps the loose
-  settings and one conversion after the first, since it only feeds the spread goal.
+  settings and one conversion after the first, since it only feeds the spread goal. The accurate
+  part has since moved after the 32 steps, in the same transient (below).
 - **The power run was five times longer than its figure needed.** In one run of the ten-conversion
   bench at typical (`power`, extracted), the first conversion after capture drew 0.5736 mW and the next ones 0.5553 mW,
   within 0.02 % of each other, against 0.5572 mW over all ten. Fix: two conversions, and the figure
@@ -343,7 +344,7 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   sweep took 1,633 CPU s against 2,485 s. The detector's chgtol of 2 fC, needed to read the RC line
   within 0.5 % of a 10 ps step, costs about 1.6 times a run over 123 runs, and the dnl offsets deck
   on the macro's clock tree and tap outputs 1.31 times over 40 samples, and both went back to Sparse
-  after KLU failed an operating point in each. The clean-clone CI of this state printed 165 CPU
+  after KLU failed an operating point in each. The clean-clone CI of that state printed 165 CPU
   minutes and 1646 s on an 8-core EPYC host (sweep 67.9, dnl 44.0, detector 39.0, sweep_forced 6.0,
   line 4.3, power 2.1), against 178 for the previous state and the 140 that 0.8 of it would be. Not mended: `ci_time` stays on the
   pending list with these figures.
@@ -357,7 +358,9 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   latches. Side by side at typical, with two accurate conversions, the whole sweep took 1,234 CPU s
   against 1,311 s and read 37.550 ps against 37.557 ps, INL 0.065 against 0.088 LSB, with the same
   codes (`sweep`, extracted). The two accurate conversions agreed within 0.033 ps, so the sweep keeps
-  one, and the run ends 3.5 ns into it, once its SAFF clocks have risen. Its time step (`sweep_short`, one loose conversion and two accurate ones at the sweep's
+  one, and the run ends 3.5 ns into it, once its SAFF clocks have risen. That deck at slow took
+  972 CPU s against 1,152 s for the old one beside it (52,058 against 63,223 Newton iterations,
+  1,419 against 12,594 of them at the accurate settings). Its time step (`sweep_short`, one loose conversion and two accurate ones at the sweep's
   accurate stops, against `sweep_step` at a 10 ps maximum step) reads 37.538 against 37.480 ps at
   typical (+0.15 %), 47.218 against 47.003 ps at slow (+0.46 %) and 35.907 against 35.870 ps at
   fast (+0.10 %), extracted.
@@ -404,3 +407,13 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   samples 287.8 s against 274.1 s, on a shared machine. The figures matched to 0.1 % but for two
   that moved with the operating point's method (tap 24 of slow sample 22 by 0.104 %). Both decks
   keep Sparse with source stepping.
+- **The fifth round of CI cuts still fell short of the aim.** The cuts above (the accurate
+  conversion after the 32 steps, the detector's chgtol window, the 17-step staircase, the shorter
+  forced and line runs) took 0.84 of the CPU time for the sweep at slow, 0.89 for six detector runs,
+  0.96 for two dnl samples, 0.69 for the forced run and 0.63 for the line bench, old and new decks
+  side by side on one host, where an unchanged deck paired with itself read 1.09. On the previous
+  state's shares that is about 144 CPU minutes. The clean-clone CI of this state printed 161 CPU
+  minutes and 1553 s, on a host that gave the same work about 1.46 times the CPU time of the CI
+  before under full load (the slow detector run, eight at once). Not mended: `ci_time` stays on the
+  pending list with both figures. What is left is the 32 whole-circuit conversions at three
+  corners, the 123 detector runs and the 40 dnl samples that the rows ask for.
