@@ -140,7 +140,7 @@ corners this CI read -1.12 to 16.10, -4.40 to 10.10 and 1.90 to 10.30 ps (extrac
     make check      # the tests: layout, pytest, then signoff run on both configurations
 
 Both start from a fresh clone: `make sweep` installs the Python packages and draws the line
-before its run (about 25 CPU minutes at typical on the EPYC host), and `make check` is what
+before its run (about 22 CPU minutes at typical on the EPYC host), and `make check` is what
 `.ci/run` calls.
 
 `make layout` draws the line into `build/layout/`, and `make layout-plot` redraws the picture
