@@ -4,6 +4,7 @@
 Bconversions conversions 0 V={conversions}
 Bfine fine 0 V={fine_conversions}
 Blead lead 0 V={lead_in}
+* switch turns positive half a nanosecond before the first accurate conversion, never without one
 Bswitch switch 0 V={(time - (lead_in - 0.5n + conversions * 10n)) * fine_conversions}
 * The run ends 3.5 ns into the last accurate conversion, once its SAFF clocks have risen.
 .tran 0.5n {lead_in + (conversions + fine_conversions) * 10n - min(fine_conversions, 1) * 6.5n} 0 {max_step}

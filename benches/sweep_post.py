@@ -87,7 +87,8 @@ def main(folder, lsb_only, fine_only):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("--lsb-only", action="store_true", help="no accurate part, LSB only")
-    parser.add_argument("--fine-only", action="store_true", help="figures of the accurate part only")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--lsb-only", action="store_true", help="no accurate part, LSB only")
+    mode.add_argument("--fine-only", action="store_true", help="figures of the accurate part only")
     arguments = parser.parse_args()
     main(Path(os.environ.get("SIGNOFF_DIR", ".")), arguments.lsb_only, arguments.fine_only)

@@ -112,7 +112,7 @@ line, the shares were these, against the CI of the state before on a host of the
 | `saff_hold` | 3 | 0.2 | 0.2 |
 
 The two CIs ran on the same kind of host at different times, and the host then gave the same work
-more CPU time under full load: eight copies at once of the slow detector run took 31.9 CPU s each,
+more CPU time under full load: eight copies at once of the slow detector run (schematic) took 31.9 CPU s each,
 where that run took 21.8 s in the CI before. Old and new decks side by side on the host took 0.84
 of the CPU time for the slow sweep (0.82 of the Newton iterations), 0.89 for six detector runs
 (0.82 of the iterations), 0.96 for two dnl samples, 0.69 for the forced run and 0.63 for the line

@@ -405,7 +405,8 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   device evaluation is about 90 % of a detector run, and the gmin steps add about 290 Newton
   iterations a run: nine detector runs took 189.3 CPU s against 189.6 s with Sparse, and four dnl
   samples 287.8 s against 274.1 s, on a shared machine. The figures matched to 0.1 % but for two
-  that moved with the operating point's method (tap 24 of slow sample 22 by 0.104 %). Both decks
+  that moved with the operating point's method (tap 24 of slow sample 22 by 0.104 %, `detector`,
+  schematic; dnl samples on extracted transitions). Both decks
   keep Sparse with source stepping.
 - **The fifth round of CI cuts still fell short of the aim.** The cuts above (the accurate
   conversion after the 32 steps, the detector's chgtol window, the 17-step staircase, the shorter
