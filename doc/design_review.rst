@@ -292,8 +292,9 @@ another.
        staircase, two conversions for the forced run and the power figure
        from the second of two conversions.
      - The CPU time that ``.ci/run`` prints, with each bench's share in
-       the README: 161 CPU minutes on the EPYC host, about 144 at the host
-       speed of the CI before from side-by-side ratios, since the detector
+       the README: 150 CPU minutes on the EPYC host (161 in a run an hour
+       before), about 144 at the host speed of the CI before from
+       side-by-side ratios, since the detector
        and dnl repairs (DR18, DR25) took back much of what the cuts saved.
        Still open (pending, ``ci_time``).
    * - DR21

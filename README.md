@@ -96,33 +96,34 @@ The SAFF, stop tree and tap buffer benches at two of those corners are in
 
 The table's figures are from the clean-clone CI of this state on an 8-core EPYC host, alone on the
 machine. It ended SIGNOFF OPEN on `signoff/anktdc.toml`, with only pending rows open, and SIGNOFF
-PASS on `signoff/delay_line.toml`. `.ci/run` printed 1553 s of wall time and 9684 s of CPU time
-(161 CPU minutes). Summed from its run folders, each run's time from its deck to its last log
+PASS on `signoff/delay_line.toml`. `.ci/run` printed 1435 s of wall time and 8990 s of CPU time
+(150 CPU minutes). Summed from its run folders, each run's time from its deck to its last log
 line, the shares were these, against the CI of the state before on a host of the same kind:
 
 | Bench | Runs | CPU minutes | Before |
 |---|---|---|---|
-| `sweep` | 3 | 63.0 | 67.9 |
-| `dnl` | 40 | 43.3 | 44.0 |
-| `detector` | 123 | 42.7 | 39.0 |
+| `sweep` | 3 | 59.8 | 67.9 |
+| `dnl` | 40 | 41.5 | 44.0 |
+| `detector` | 123 | 37.3 | 39.0 |
 | `sweep_forced` | 3 | 4.3 | 6.0 |
-| `line` | 3 | 3.4 | 4.3 |
-| `power` | 1 | 2.5 | 2.1 |
-| planted capture-edge fault (`detector`) | 3 | 1.1 | 0.9 |
+| `line` | 3 | 2.7 | 4.3 |
+| `power` | 1 | 2.4 | 2.1 |
+| planted capture-edge fault (`detector`) | 3 | 0.9 | 0.9 |
 | `saff_hold` | 3 | 0.2 | 0.2 |
 
-The two CIs ran on the same kind of host at different times, and the host then gave the same work
-more CPU time under full load: eight copies at once of the slow detector run (schematic) took 31.9 CPU s each,
-where that run took 21.8 s in the CI before. Old and new decks side by side on the host took 0.84
-of the CPU time for the slow sweep (0.82 of the Newton iterations), 0.89 for six detector runs
-(0.82 of the iterations), 0.96 for two dnl samples, 0.69 for the forced run and 0.63 for the line
-bench, with the power deck, unchanged, at 1.09 as the spread of such pairs. On the state before's
-shares that gives about 144 CPU minutes. Either figure is over 0.8 of the state before and over the
-architecture's CI budget of about 150 once the model, engine and flow are added, so the time stands
-on the pending list (`ci_time`). On a 2-core machine of the slower kind this CI would take about
-161 x 1.6 / 2, some 130 minutes, over the 120 allowed. The sweep prints bounds on how much later odd
-SAFFs sample than even ones (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`). At the three named
-corners this CI read -1.12 to 16.10, -4.40 to 10.10 and 1.90 to 10.30 ps (extracted).
+The host's speed under full load drifts. An earlier clean-clone CI of the same benches an hour
+before printed 161 CPU minutes with the same figures, and then eight copies at once of the slow
+detector run (schematic) took 31.9 CPU s each, where that run took 21.8 s in the CI before. So
+the cuts were also measured with old and new decks side by side on the host: 0.84 of the CPU time
+for the slow sweep (0.82 of the Newton iterations), 0.89 for six detector runs (0.82 of the
+iterations), 0.96 for two dnl samples, 0.69 for the forced run and 0.63 for the line bench, with
+the power deck, unchanged, at 1.09 as the spread of such pairs. On the state before's shares that
+gives about 144 CPU minutes. Each figure is over 0.8 of the state before (132) and leaves no room
+in the architecture's CI budget of about 150 for the model, engine and flow, so the time stands on
+the pending list (`ci_time`). On a 2-core machine of the slower kind this CI would take about
+150 x 1.6 / 2, some 120 minutes, at the limit allowed. The sweep prints bounds on how much later
+odd SAFFs sample than even ones (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`). At the three
+named corners this CI read -1.12 to 16.10, -4.40 to 10.10 and 1.90 to 10.30 ps (extracted).
 
 ## Tools
 

@@ -413,8 +413,9 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   forced and line runs) took 0.84 of the CPU time for the sweep at slow, 0.89 for six detector runs,
   0.96 for two dnl samples, 0.69 for the forced run and 0.63 for the line bench, old and new decks
   side by side on one host, where an unchanged deck paired with itself read 1.09. On the previous
-  state's shares that is about 144 CPU minutes. The clean-clone CI of this state printed 161 CPU
-  minutes and 1553 s, on a host that gave the same work about 1.46 times the CPU time of the CI
-  before under full load (the slow detector run, eight at once). Not mended: `ci_time` stays on the
+  state's shares that is about 144 CPU minutes. The clean-clone CI of this state printed 150 CPU
+  minutes and 1435 s, and one an hour before with the same figures 161 CPU minutes, when the host
+  gave the same work about 1.46 times the CPU time of the CI before under full load (the slow
+  detector run, eight at once). Not mended: `ci_time` stays on the
   pending list with both figures. What is left is the 32 whole-circuit conversions at three
   corners, the 123 detector runs and the 40 dnl samples that the rows ask for.
