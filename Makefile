@@ -21,13 +21,13 @@ VDD ?= $(vdd_$(CORNER))
 TEMP ?= $(temp_$(CORNER))
 DESIGN_DIR = build/design/$(BENCH)-$(or $(RUN),$(CORNER))
 
-.PHONY: all setup check test signoff sweep design clean
+.PHONY: all setup check test signoff sweep design plots clean
 
 all: check
 
-# python packages that the measurements and their tests import
+# python packages that the measurements, the plots and their tests import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 # the project's tests: measurements, then the whole sign-off of each configuration
 check: setup layout
@@ -69,6 +69,11 @@ design:
 	cd $(DESIGN_DIR) && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ROOT=$(CURDIR) \
 	  $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@grep -E '^[a-z_0-9]+ = [-+.0-9]' $(DESIGN_DIR)/run.log || { echo "no figure printed"; exit 1; }
+
+# datasheet plots in doc/ from a sign-off run folder: make plots RUNS=build/signoff/anktdc [ONLY=transfer,dnl] [LABEL=name]
+RUNS ?= build/signoff/anktdc
+plots: setup
+	$(PYTHON) doc/plots/make_plots.py $(RUNS) $(if $(ONLY),--only $(ONLY)) $(if $(LABEL),--label "$(LABEL)")
 
 clean:
 	rm -rf build

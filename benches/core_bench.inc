@@ -15,6 +15,7 @@ Vddd vddd 0 {vdd}
 Bhalf half 0 V={vdd/2}
 
 * stimulus through kit drivers on their own supply
+* ovr_code is the class forced with force=1, coded as cls (3 slow, 2 typical, 0 fast)
 * stop_step slows the stop period, so skew steps from stop_first each conversion
 * The first start edge comes 0.1 ns after lead_in, which must end 3 ns before a clock edge.
 Vclk clk_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
@@ -22,15 +23,17 @@ Vrst rst_src 0 pwl(0 0 5.5n 0 5.55n {vdd})
 Vstart start_src 0 pulse(0 {vdd} {lead_in + 0.1n} 50p 50p 4n 10n)
 Vstop stop_src 0 pulse(0 {vdd} {lead_in + 0.1n + stop_first} 50p 50p 2n {10n + stop_step})
 Vovr_en ovr_en_src 0 {force * vdd}
-Vovr1 ovr1_src 0 {force * vdd}
+Vovr1 ovr1_src 0 {force * vdd * floor(ovr_code / 2)}
+Vovr0 ovr0_src 0 {force * vdd * (ovr_code - 2 * floor(ovr_code / 2))}
 Xdrv_clk clk_pin clk_src vddd 0 sg13g2_buf_4
 Xdrv_rst rst_pin rst_src vddd 0 sg13g2_buf_4
 Xdrv_start start_pin start_src vddd 0 sg13g2_buf_4
 Xdrv_stop stop_pin stop_src vddd 0 sg13g2_buf_4
 Xdrv_ovr_en ovr_en_pin ovr_en_src vddd 0 sg13g2_buf_4
 Xdrv_ovr1 ovr1_pin ovr1_src vddd 0 sg13g2_buf_4
+Xdrv_ovr0 ovr0_pin ovr0_src vddd 0 sg13g2_buf_4
 
-Xcore start_pin stop_pin clk_pin rst_pin ovr_en_pin ovr1_pin 0
+Xcore start_pin stop_pin clk_pin rst_pin ovr_en_pin ovr1_pin ovr0_pin
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30
 + cls1 cls0 stop_out vdd 0 tdc_core
 

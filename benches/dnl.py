@@ -53,7 +53,7 @@ LEADS = np.r_[-40e-12, -18e-12, np.arange(-10e-12, 14e-12 + 1e-15, 2e-12), 20e-1
 SAMPLE_AT = 0.9  # q read 0.9 period after each rising leaf clock
 WINDOW = 0.15  # each step's input crossing is searched from this share of a period before its leaf clock
 SLOPE_SPAN = 2e-12
-LIMIT_LSB = 0.6
+LIMIT_LSB = offsets.LIMIT_LSB
 PARENTS = ["tdc_converter", "tdc_saff_array"]
 CLASS_CODE = {"0": (0, 0), "1": (1, 0), "2": (1, 1)}
 TAP_BUFFER = ROOT / "cells" / "tdc_tap_buffer.spice"
@@ -311,10 +311,7 @@ def main():
     clock = FIRST_EDGE + LEAF_DELAY[corner]
     wiring = tap_wiring(netlist)
     _, indexed = simulate(folder, "offsets", offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring))
-    steps = [[(k, i) for i in range(len(LEADS))] for k in range(1, TAPS + 1)]
-    q_levels = [probes.series(indexed, "q", keys) for keys in steps]
-    lead_levels = np.array([probes.series(indexed, "lead", keys) for keys in steps])
-    crossings = np.array([probes.series(indexed, "cross", keys) for keys in steps])
+    q_levels, lead_levels, crossings = offsets.staircase_probes(indexed, len(LEADS))
     if np.any(np.abs(lead_levels) > PERIOD / 2):
         sys.exit("an input crossing or a leaf clock was not found in its step; see offsets.log")
     leads = offsets.measured_thresholds(q_levels, lead_levels, vdd)

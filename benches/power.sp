@@ -1,5 +1,5 @@
 anktdc supply power at mid-scale
-.param force=0 lead_in=52n stop_first=640p stop_step=0
+.param force=0 ovr_code=2 lead_in=52n stop_first=640p stop_step=0
 .include core_bench.inc
 
 .tran 0.5n 72.5n

@@ -2,8 +2,10 @@
 
 import numpy as np
 
-from .linearity import MeasurementError, dnl, worst
-from .probes import undecided
+from .linearity import MeasurementError, dnl, endpoint_inl, worst
+from .probes import TAPS, series, undecided
+
+LIMIT_LSB = 0.6
 
 
 def flip_threshold(levels, decisions):
@@ -34,11 +36,20 @@ def dnl_with_leads(crossings, leads):
     read 1. A SAFF that needs its input earlier turns over later in stop-minus-start skew, so
     transition k moves by +leads[k]; the common instant shifts every transition alike.
     """
+    return dnl(with_leads(crossings, leads))
+
+
+def inl_with_leads(crossings, leads):
+    """Endpoint INL of transitions 1 to 31, each moved by its SAFF's lead as in dnl_with_leads."""
+    return endpoint_inl(with_leads(crossings, leads))
+
+
+def with_leads(crossings, leads):
     times = np.asarray(crossings, dtype=float)
     ahead = np.asarray(leads, dtype=float)
     if times.size != ahead.size or not np.all(np.isfinite(ahead)):
         raise MeasurementError("crossings and leads differ in length or are garbled")
-    return dnl(times + ahead)
+    return times + ahead
 
 
 def worst_dnl(crossings, leads):
@@ -82,3 +93,15 @@ def measured_thresholds(q_levels, lead_levels, high):
     if table.ndim != 2 or table.shape != q_table.shape:
         raise MeasurementError("measured leads and sampled q levels do not pair up")
     return np.array([staircase_thresholds(q_table[k:k + 1], table[k], high)[0] for k in range(len(table))])
+
+
+def staircase_probes(indexed, steps=None):
+    """Sampled q, measured lead and input crossing of SAFFs 1 to 31 (a row each) in every step of
+    the offsets deck, from its `probe q|lead|cross K I` lines. Without steps, the count is taken
+    from the lead probes; a probe missing at any SAFF or step fails."""
+    if steps is None:
+        steps = 1 + max((i for _, i in indexed.get("lead", {})), default=-1)
+    if steps < 2:
+        raise MeasurementError("the offsets staircase needs at least two steps")
+    keys = [[(k, i) for i in range(steps)] for k in range(1, TAPS + 1)]
+    return tuple(np.array([series(indexed, kind, row) for row in keys]) for kind in ("q", "lead", "cross"))

@@ -10,6 +10,7 @@ from .linearity import MeasurementError
 SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
 SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 PROBE = re.compile(r"^probe\s+(\w+)\s+(.*)$")
+FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 TAPS = 31
 
 
@@ -39,6 +40,45 @@ def read_probes(path):
             except ValueError:
                 raise MeasurementError(f"unparsed probe line: {line.strip()!r}") from None
     return scalars, indexed
+
+
+def read_figures(path):
+    """The `name = value` lines that a bench prints, as floats by name. A value that is not a
+    finite number, or a name printed twice, fails."""
+    figures = {}
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        for line in handle:
+            match = FIGURE.match(line.strip())
+            if not match:
+                continue
+            name, text = match.groups()
+            try:
+                value = float(text)
+                if not np.isfinite(value):
+                    raise ValueError
+            except ValueError:
+                raise MeasurementError(f"unparsed figure line: {line.strip()!r}") from None
+            if name in figures:
+                raise MeasurementError(f"figure {name} printed twice in {path}")
+            figures[name] = value
+    return figures
+
+
+def spice_parameter(path, name):
+    """Value of `.param name=value` in a deck or header; missing, repeated or garbled fails."""
+    found = []
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or fields[0].lower() != ".param":
+                continue
+            for field in fields[1:]:
+                key, _, text = field.partition("=")
+                if key.lower() == name.lower():
+                    found.append(spice_value(text))
+    if len(found) != 1:
+        raise MeasurementError(f"parameter {name} found {len(found)} times in {path}")
+    return found[0]
 
 
 def series(indexed, kind, indices):

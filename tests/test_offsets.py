@@ -131,3 +131,52 @@ def test_measured_thresholds_garbled_leads_fail():
         offsets.measured_thresholds(rows, np.array([STAIR, STAIR[::-1]]), 1.08)
     with pytest.raises(MeasurementError):
         offsets.measured_thresholds(rows, np.array([STAIR, np.full(STAIR.size, np.nan)]), 1.08)
+
+
+def test_lead_moves_one_point_of_the_inl():
+    crossings = 40e-12 * np.arange(1, 32)
+    leads = np.zeros(31)
+    leads[15] = 8e-12
+    inl = offsets.inl_with_leads(crossings, leads)
+    assert inl[15] == pytest.approx(0.2, abs=1e-9)
+    assert np.abs(np.delete(inl, 15)).max() == pytest.approx(0.0, abs=1e-9)
+    leads[15] = -8e-12
+    assert offsets.inl_with_leads(crossings, leads)[15] == pytest.approx(-0.2, abs=1e-9)
+    # a lead at an end moves the endpoint line instead: 30 LSB of 40 ps become 1208 ps
+    leads[:] = 0.0
+    leads[30] = 8e-12
+    inl = offsets.inl_with_leads(crossings, leads)
+    assert inl[15] == pytest.approx(-15 * 8e-12 / 30 / (1208e-12 / 30), abs=1e-9)
+    with pytest.raises(MeasurementError):
+        offsets.inl_with_leads(crossings, leads[:-1])
+
+
+def probe_table(steps, skip=None):
+    indexed = {"q": {}, "lead": {}, "cross": {}}
+    for k in range(1, 32):
+        for i in range(steps):
+            if (k, i) == skip:
+                continue
+            indexed["q"][(k, i)] = 1.08 * (i >= k % steps)
+            indexed["lead"][(k, i)] = 1e-12 * (i - k)
+            indexed["cross"][(k, i)] = 1e-9 * i + 1e-12 * k
+    return indexed
+
+
+def test_staircase_probes_a_row_a_saff():
+    q, lead, cross = offsets.staircase_probes(probe_table(4), 4)
+    assert q.shape == lead.shape == cross.shape == (31, 4)
+    assert lead[0] == pytest.approx(1e-12 * (np.arange(4) - 1))
+    assert lead[30] == pytest.approx(1e-12 * (np.arange(4) - 31))
+    assert cross[2, 1] == pytest.approx(1e-9 + 3e-12)
+    # the step count follows the lead probes when not given
+    assert offsets.staircase_probes(probe_table(5))[1].shape == (31, 5)
+
+
+def test_staircase_probe_missing_fails():
+    with pytest.raises(MeasurementError):
+        offsets.staircase_probes(probe_table(4, skip=(17, 2)), 4)
+    with pytest.raises(MeasurementError):
+        offsets.staircase_probes(probe_table(4), 5)
+    with pytest.raises(MeasurementError):
+        offsets.staircase_probes({})

@@ -1,0 +1,84 @@
+import numpy as np
+import pytest
+
+from tdcmeas import linearity, model
+from tdcmeas.linearity import MeasurementError
+
+SKEWS_PS = np.arange(-200, 1901)
+# transition k at 40 ps a code from 100 ps, with transition 16 moved 10 ps late
+TRANSITIONS_PS = 100 + 40 * np.arange(31)
+TRANSITIONS_PS[15] += 10
+
+
+def codes_for(transitions_ps):
+    return np.sum(SKEWS_PS[:, None] >= np.asarray(transitions_ps)[None, :], axis=1)
+
+
+def write(path, skews_ps, codes):
+    path.write_text("".join(f"{skew:.1f} {code}\n" for skew, code in zip(skews_ps, codes)))
+    return path
+
+
+def test_known_staircase(tmp_path):
+    skews, codes = model.read_staircase(write(tmp_path / "staircase.txt", SKEWS_PS, codes_for(TRANSITIONS_PS)))
+    found = model.staircase_transitions(skews, codes, max_step=1e-12)
+    assert found == pytest.approx(TRANSITIONS_PS * 1e-12, abs=1e-15)
+    # the late transition bows the endpoint INL up by a quarter LSB there only
+    inl = linearity.endpoint_inl(found)
+    assert inl[15] == pytest.approx(0.25, abs=1e-9)
+    assert np.abs(np.delete(inl, 15)).max() == pytest.approx(0.0, abs=1e-9)
+
+
+def test_early_transition_gives_negative_inl():
+    transitions = TRANSITIONS_PS.copy()
+    transitions[15] -= 20
+    found = model.staircase_transitions(SKEWS_PS * 1e-12, codes_for(transitions))
+    assert linearity.endpoint_inl(found)[15] == pytest.approx(-0.25, abs=1e-9)
+
+
+def test_bubble_fails():
+    codes = codes_for(TRANSITIONS_PS)
+    codes[codes.tolist().index(12) + 1] = 11
+    with pytest.raises(MeasurementError, match="bubble"):
+        model.staircase_transitions(SKEWS_PS * 1e-12, codes)
+
+
+def test_missing_code_fails():
+    codes = codes_for(TRANSITIONS_PS)
+    codes[codes == 12] = 13
+    with pytest.raises(MeasurementError, match="missing code"):
+        model.staircase_transitions(SKEWS_PS * 1e-12, codes)
+
+
+def test_staircase_short_of_full_scale_fails():
+    codes = np.minimum(codes_for(TRANSITIONS_PS), 30)
+    with pytest.raises(MeasurementError):
+        model.staircase_transitions(SKEWS_PS * 1e-12, codes)
+    with pytest.raises(MeasurementError):
+        model.staircase_transitions(SKEWS_PS * 1e-12, codes_for(TRANSITIONS_PS - 400))
+
+
+def test_coarse_or_unordered_skews_fail():
+    codes = codes_for(TRANSITIONS_PS)
+    with pytest.raises(MeasurementError):
+        model.staircase_transitions(SKEWS_PS[::2] * 1e-12, codes[::2], max_step=1e-12)
+    with pytest.raises(MeasurementError):
+        model.staircase_transitions(SKEWS_PS[::-1] * 1e-12, codes)
+
+
+@pytest.mark.parametrize("line", ["12.0 4 extra\n", "12.0 four\n", "twelve 4\n", "12.0 4.5\n", "\n", "nan 4\n"])
+def test_garbled_line_fails(tmp_path, line):
+    path = write(tmp_path / "staircase.txt", SKEWS_PS, codes_for(TRANSITIONS_PS))
+    lines = path.read_text().splitlines(keepends=True)
+    lines[500] = line
+    path.write_text("".join(lines))
+    with pytest.raises(MeasurementError, match="line 501"):
+        model.read_staircase(path)
+
+
+def test_missing_or_empty_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.read_staircase(tmp_path / "absent.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(MeasurementError):
+        model.read_staircase(tmp_path / "empty.txt")
