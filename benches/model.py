@@ -5,8 +5,8 @@ The run launches three conversions 10 ns apart with the class forced to the corn
 sweep, the first two run at the loose settings and the last at the accurate ones, and its stop
 comes after tap 31. The model's delays come from the last, its first-edge delays from the first,
 and the falling start edge from the second, so the run ends once q has settled. The stops step up
-by 1 ns (code 0, mid-scale, code 31), so q rises on the later two and times the SAFF clock to q.
-The model then runs in Icarus with its stop stepped by 1 ps over the full range.
+by 1 ns (code 0, mid-scale, code 31), so every q bit rises once, and the last conversion times
+the SAFF clock to q. The model then runs in Icarus with its stop stepped by 1 ps over the full range.
 """
 
 
@@ -209,9 +209,11 @@ def main():
     arrival = probes.series(indexed, "arrival", keys(last))
     first_arrival = probes.series(indexed, "arrival", keys(first))
     rose = indexed.get("q_delay", {})
-    q_delays = np.array(list(rose.values()))
     if sorted({bit for _, bit in rose}) != list(range(TAPS)) or "stop_out" not in scalars:
         sys.exit("q or stop_out did not switch as the stops step up; see delays.log")
+    # The last stop comes long after every tap has switched, so its SAFFs decide at full input.
+    # The one beside the mid-scale stop can resolve late, and the sweep's q_valid row covers it.
+    q_delays = np.array([delay for (j, _), delay in rose.items() if j == last])
     # The nominal SAFF turns over this long after its clock; the dnl bench measures each SAFF's
     # offset from it under mismatch. The odd-even sampling step is not in the model.
     offset = np.full(TAPS, SAMPLING_DELAY[corner])
