@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from dnl import SAMPLING_DELAY  # noqa: E402
-from tdcmeas import linearity, probes  # noqa: E402
+from tdcmeas import icarus, linearity, probes  # noqa: E402
 from tdcmeas.model import read_staircase, staircase_transitions  # noqa: E402
 
 TAPS = probes.TAPS
@@ -170,23 +170,14 @@ def write_parameters(path, corner_class, delays, stop_out, q_delay):
 
 def run_model(folder, parameters):
     """Compile and run the model's staircase bench; returns skews (s) and codes."""
-    binary = folder / "model_tb.vvp"
     sources = [ROOT / "model" / "tdc_model.sv", ROOT / "benches" / "model_tb.sv"]
     steps = folder / "staircase.txt"
-    commands = [
-        ["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
-        ["vvp", "-n", str(binary), f"+tdc_params={parameters}", f"+first={SKEW_FIRST_PS}",
-         f"+last={SKEW_LAST_PS}", f"+step={SKEW_STEP_PS}", f"+out={steps}"],
-    ]
-    log = folder / "model.log"
-    with open(log, "w") as handle:
-        for command in commands:
-            result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-            if result.returncode:
-                sys.exit(f"{command[0]} failed with {result.returncode}; see {log}")
-    text = log.read_text(errors="replace")
-    if "FATAL" in text or "bubbles 0" not in text:
-        sys.exit(f"the model bench stopped or read a bubble; see {log}")
+    program = icarus.compile_bench(folder, "model_tb", sources)
+    lines = icarus.run_bench(folder, "model_tb", program, [
+        f"tdc_params={parameters}", f"first={SKEW_FIRST_PS}", f"last={SKEW_LAST_PS}",
+        f"step={SKEW_STEP_PS}", f"out={steps}"])
+    if not any(line.startswith("steps ") and " bubbles 0 " in line for line in lines):
+        sys.exit(f"the model read a bubble or printed no summary; see {folder / 'model_tb.log'}")
     return read_staircase(steps)
 
 

@@ -63,6 +63,7 @@ module model_tb;
         end
         $fclose(fd);
         $display("steps %0d bubbles %0d class %b", steps, bubbles, cls);
+        $display("bench done");
         $finish;
     end
 endmodule

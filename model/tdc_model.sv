@@ -71,6 +71,7 @@ module tdc_model (
     initial begin : read_parameters
         string path, key;
         int fd, status, tap, seen;
+        bit given[1:TAPS];
         real rising, falling, first, arriving, sampling;
         bit have_class, have_ratio_2, have_ratio_4, have_stop_out, have_q;
 
@@ -110,8 +111,9 @@ module tdc_model (
             end
             else if (key == "tap") begin
                 status = $fscanf(fd, " %d", tap);
-                if (status != 1 || tap < 1 || tap > TAPS)
-                    $fatal(1, "tdc_model: bad tap line in %s", path);
+                if (status != 1 || tap < 1 || tap > TAPS || given[tap])
+                    $fatal(1, "tdc_model: bad or repeated tap line in %s", path);
+                given[tap] = 1;
                 status = $fscanf(fd, " %f %f %f %f %f", rising, falling, first, arriving, sampling);
                 if (status != 5)
                     $fatal(1, "tdc_model: tap %0d needs five delays in %s", tap, path);
