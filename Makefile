@@ -100,3 +100,8 @@ layout layout-slice:
 layout-plot: layout
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/tdc_delay_line.gds doc/layout_delay_line.png \
 	  --width 1200 --panel all --panel 0:0.09
+
+# code-density engine through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	signoff sim $(CONFIG) flow --out build/flow

@@ -85,8 +85,10 @@ First review
      - high
      - The engine sends a code with q[0] low and any other bit high to a
        reject counter, and the model produces such codes.
-     - The engine bench's second phase. The engine and model are not built
-       yet (pending).
+     - ``engine`` bench: 4,096 events a delay set placed anywhere in the
+       start period land in code 0, code 31 or the reject count as the
+       model's equations say (436 and 706 rejects with the typical and
+       slow sets, 0 failures, Icarus).
    * - DR9
      - Reading LSB and INL through 56 ps steps put quantisation into both.
      - medium
@@ -105,16 +107,24 @@ First review
      - stop_out as a ninth leaf unbalanced the stop tree by 10 ps to 24 ps.
      - medium
      - stop_out replaces the 32nd SAFF and loads its leaf like one.
-     - Design bench ``benches/design/stop_tree.sp`` (leaf skew at most
-       2 ps) and the stop arrivals in the ``dnl`` bench.
+     - Project row ``stop_skew`` (at most 2 ps) on the ``model`` bench's
+       31 stop arrivals at every corner (whole circuit, extracted line),
+       with the planted fault ``stop_leaf_pmos`` (one leaf's PMOS at half
+       width, 18.66 ps at typical), the design bench
+       ``benches/design/stop_tree.sp`` and the stop arrivals in the ``dnl``
+       bench.
    * - DR12
      - 262 events a code give a DNL sigma of 0.062 LSB, and enables changing
        near a clock edge split the shift chain.
      - medium
      - Stop placed from -0.1 ns to 1.5 ns, synchronised enables, no
        increments while shifting, shifting waits for events in flight.
-     - The engine bench (rows ``engine_dnl``, ``engine_checks``): not built
-       yet (pending).
+     - The ``engine`` bench (rows ``engine_dnl``, ``engine_checks``, Icarus):
+       65,536 events a delay set, histogram DNL within 0.0586 LSB (typical
+       set) and 0.0628 LSB (slow set) of the programmed DNL, and ten
+       read-outs with shift_en rising 1.3 ns to 34.6 ns after a stop, half
+       of them with stops arriving while shifting, all counted right. The
+       stop range is now -0.1 ns to 1.8 ns (second review, R2).
 
 Second review
 -------------
@@ -151,7 +161,9 @@ on the shortest bench that shows it, at schematic level.
      - high
      - The engine's test procedure places stop from -0.1 ns to 1.8 ns, and
        the engine bench also runs with the slow corner's delays.
-     - Engine bench: not built yet (pending).
+     - ``engine`` bench with a slow delay set at the bound (54 ps LSB,
+       first transition at 2 LSB, so code 31 starts at 1.728 ns): DNL error
+       0.0628 LSB, 0 failures (Icarus).
    * - R3
      - Nothing on sdo marks the first bit, so a tester that starts one
        clock early shifts every word by one bit.
@@ -159,7 +171,9 @@ on the shortest bench that shows it, at schematic level.
      - sdo stays 0 until shifting starts, then sends one start bit at 1
        before bin 0. The engine bench varies the shift_en phase and leaves
        an event in flight.
-     - Engine bench: not built yet (pending).
+     - ``engine`` bench: every read-out is decoded from its start bit, and
+       a missing start bit fails it (a copy without it gave 156 failures,
+       Icarus).
    * - R4
      - With stop held high after the inputs swap, the SAFF's low output
        floats on an off input transistor and can leak into a flip at hot
@@ -213,9 +227,13 @@ first whole-circuit CI's figures.
    * - DR15
      - A model fed from the first edge after idle reads 3 % to 6 % slow.
      - high
-     - The model's short run will take its delays from the third of three
-       conversions.
-     - Goal ``model_lsb_error``: the model is not built yet (pending).
+     - The model's short run takes its delays from the third of three
+       conversions, with the class forced to the corner's. As in the sweep,
+       the first two run at the loose settings and the third at the
+       accurate ones.
+     - Goal ``model_lsb_error`` at every corner on the ``model`` bench
+       (whole circuit, extracted line, then the model in Icarus), with the
+       first-edge LSB printed beside it.
    * - DR16
      - Rows written for the extracted line would still simulate the
        schematic line, since decks included it directly.
