@@ -18,7 +18,6 @@ the sample's DNL has the same statistics as one die's.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -27,7 +26,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tdcmeas import linearity, offsets, probes  # noqa: E402
+from tdcmeas import linearity, offsets, probes, spice  # noqa: E402
 
 TAPS = probes.TAPS
 PERIOD = 0.7e-9  # a step a clock period; the SAFF decides within its 330 ps of clock high
@@ -275,27 +274,13 @@ def offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text):
-    """Run one deck in the sample's folder; any ngspice failure ends the sample."""
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode:
-        sys.exit(f"ngspice failed with {result.returncode}; see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        if line.lower().startswith("error"):
-            sys.exit(f"ngspice reported: {line}; see {log}")
-    return probes.read_probes(log)
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     ovr1, ovr0 = CLASS_CODE[os.environ["SIGNOFF_EXPECTED_CLASS"]]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    _, indexed = simulate(folder, "transitions", transitions_deck(header, netlist, ovr1, ovr0))
+    _, indexed = spice.run_deck(folder, "transitions", transitions_deck(header, netlist, ovr1, ovr0))
     transitions = probes.conversion_transitions(indexed, 1)[0]
     slopes = probes.series(indexed, "slope", range(1, TAPS + 1))
 
@@ -310,7 +295,7 @@ def main():
     clock_delay = float(np.mean(arrivals)) - probes.series(indexed, "off", [0])[0]
     clock = FIRST_EDGE + LEAF_DELAY[corner]
     wiring = tap_wiring(netlist)
-    _, indexed = simulate(folder, "offsets", offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring))
+    _, indexed = spice.run_deck(folder, "offsets", offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring))
     q_levels, lead_levels, crossings = offsets.staircase_probes(indexed, len(LEADS))
     if np.any(np.abs(lead_levels) > PERIOD / 2):
         sys.exit("an input crossing or a leaf clock was not found in its step; see offsets.log")

@@ -11,7 +11,6 @@ the SAFF clock to q. The model then runs in Icarus with its stop stepped by 1 ps
 
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -22,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from dnl import SAMPLING_DELAY  # noqa: E402
-from tdcmeas import icarus, linearity, probes  # noqa: E402
+from tdcmeas import icarus, linearity, probes, spice  # noqa: E402
 from tdcmeas.model import read_staircase, staircase_transitions  # noqa: E402
 
 TAPS = probes.TAPS
@@ -137,20 +136,6 @@ def deck(header, netlist, ovr_code):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text):
-    """Run the whole-circuit deck; any ngspice failure ends the bench."""
-    (folder / "delays.sp").write_text(text)
-    log = folder / "delays.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "delays.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode:
-        sys.exit(f"ngspice failed with {result.returncode}; see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        if line.lower().startswith("error"):
-            sys.exit(f"ngspice reported: {line}; see {log}")
-    return probes.read_probes(log)
-
-
 def write_parameters(path, corner_class, delays, stop_out, q_delay):
     rise, fall, first_rise, arrival, offset = delays
     lines = [
@@ -191,7 +176,7 @@ def main():
     if corner not in SAMPLING_DELAY:
         sys.exit(f"the SAFF sampling delay is known for {sorted(SAMPLING_DELAY)} only, not {corner}")
 
-    scalars, indexed = simulate(folder, deck(header, netlist, OVR_CODE[corner_class]))
+    scalars, indexed = spice.run_deck(folder, "delays", deck(header, netlist, OVR_CODE[corner_class]))
     last, first = CONVERSIONS - 1, 0
     keys = lambda j: [(j, k) for k in range(1, TAPS + 1)]  # noqa: E731
     rise = probes.series(indexed, "rise", keys(last))

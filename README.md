@@ -10,8 +10,10 @@ legs of every delay cell conduct (4 slow, 3 typical, 2 fast), so the LSB holds a
 The circuit is hand-written SPICE on `sg13_lv_nmos` and `sg13_lv_pmos`, with kit standard cells
 inside the sequencer. The delay line with its tap buffers is drawn (`layout/tdc_delay_line.tcl`,
 Magic from the kit's device generators) and every bench that holds the line simulates its extraction.
-The model, the code-density engine and its flow are not built yet. What is open stands in
-`signoff/pending`.
+A real-number model of the macro (`model/tdc_model.sv`) takes its delays from a short
+whole-circuit run at each corner, and the code-density engine (`rtl/tdc_cde.sv`) counts codes for
+production test and goes through the stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
+What is open stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -129,7 +131,9 @@ named corners this CI read -1.12 to 16.10, -4.40 to 10.10 and 1.90 to 10.30 ps (
 
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 - Magic, Netgen and KLayout for the layout and its checks.
-- Python 3 with numpy and pytest (`make setup` installs them).
+- Icarus Verilog 13 for the model and engine benches, and Yosys with `read_slang` and
+  OpenROAD-flow-scripts (`$FLOW_HOME`, platform `ihp-sg13g2`) for the engine's flow.
+- Python 3 with numpy, pytest and matplotlib (`make setup` installs them).
 - GNU make and patch.
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict, and
   only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
@@ -145,7 +149,8 @@ before its run (about 22 CPU minutes at typical on the EPYC host), and `make che
 `.ci/run` calls.
 
 `make layout` draws the line into `build/layout/`, and `make layout-plot` redraws the picture
-above. `make design BENCH=name CORNER=typical|slow|fast [PROCESS=] [VDD=] [TEMP=] [SEED=] [RUN=]`
+above. `make flow` takes the engine through the OpenROAD flow into `build/flow/`, and
+`make plots RUNS=build/signoff/anktdc` redraws the datasheet's plots from a sign-off run. `make design BENCH=name CORNER=typical|slow|fast [PROCESS=] [VDD=] [TEMP=] [SEED=] [RUN=]`
 runs one design bench from `benches/design/` on the schematic, outside sign-off. The crossing runs
 outside CI are made by `benches/crossings.py` on the corners of `benches/crossings.toml`.
 
@@ -154,9 +159,13 @@ outside CI are made by `benches/crossings.py` on the corners of `benches/crossin
 - `cells/`: one block a file, SPICE subcircuits with the reason for each size beside the device.
 - `layout/`: the Magic script of the delay line and its plot script.
 - `benches/`: the sign-off benches (`sweep`, `sweep_forced`, `power`, `detector`, `dnl`,
-  `saff_hold`, `line`), the crossing configuration and `benches/design/`, the design benches.
+  `saff_hold`, `line`, `model`, `engine`, `reset`), the crossing configuration and
+  `benches/design/`, the design benches.
+- `model/`: the real-number model of the macro. `rtl/`: the code-density engine. `flow/`: its
+  OpenROAD flow settings and the `flow` bench.
 - `tdcmeas/`: measurements (LSB, INL, DNL, SAFF offsets, order and q-valid checks) with tests in
   `tests/`.
 - `signoff/`: the two configurations, the locked limits and the pending list.
-- `doc/`: the review table (`design_review.rst`), the design notes (`design_notes.md`) and the
-  crossing table (`crossings.md`).
+- `doc/`: the datasheet (`datasheet.md`) with its plots, made by `doc/plots/make_plots.py`, the
+  review table (`design_review.rst`), the design notes (`design_notes.md`) and the crossing table
+  (`crossings.md`).

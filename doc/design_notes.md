@@ -419,3 +419,33 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   detector run, eight at once). Not mended: `ci_time` stays on the
   pending list with both figures. What is left is the 32 whole-circuit conversions at three
   corners, the 123 detector runs and the 40 dnl samples that the rows ask for.
+
+## Model, engine and flow
+
+- **Icarus refused the model's parameter reader twice.** `$fscanf` into an element of a real array
+  with a variable index stops the compile ("argument is not assignable"), and a `case` on a string
+  compiles but fails at run time with operand-width errors. Fix: the reader scans into plain reals
+  and copies them into the arrays, and picks its keys with `if` and `==`. The engine bench met three
+  more Icarus 13 traps: `$countones` and `$isunknown` give wrong answers on an expression (`a | b`,
+  `{a, b}`) rather than a variable, and `wait` on a queue's `size()` never wakes. The benches apply
+  them to plain variables only.
+- **The model's short run first read the line faster than the sweep.** With all three conversions at
+  the accurate settings the last read 37.518 ps at typical, against 37.567 ps for the sweep's
+  accurate conversion, which follows 32 loose ones. Run as the sweep runs, the first two loose and
+  the last accurate, the same deck read 37.565 ps and took 0.73 of the CPU time (115 s against
+  158 s, side by side). The model bench now runs that way. A 2 ns lead-in in place of 12 ns saved
+  nothing (104 s against 98 s side by side at slow, the same delays to 0.01 ps).
+- **The SAFF clock-to-q delay came from a SAFF at its threshold.** At slow the bench took the largest
+  clock-to-q over every q bit that rose, and the mid-scale stop landed next to transition 17, whose
+  SAFF took 301.8 ps against 202 ps for the others. Fix: the delay comes from the last conversion,
+  whose stop comes long after every tap has switched. The sweep's `q_valid` row covers a SAFF that
+  resolves late.
+- **The model accepted a tap given twice.** Its reader counted tap lines, so a file with tap 2 twice
+  and no tap 1 passed with tap 1 at zero. Fix: a repeated tap stops the model.
+- **The engine routed slowly and came out twice the planned size.** The stock flow took 12 CPU
+  minutes in the router. A stronger layer adjustment on Metal2 (0.85) and Metal3 (0.65) cut it to
+  about 3, one free site beside each cell shortened the first pass from 5.6 to 3.9 minutes, and
+  area mapping in ABC took 14 % of the cells off. The routed engine has 4,036 cells against the
+  plan's 2,000, most of them the next-state logic of the 33 counters and the 33-to-1 read mux. The
+  longest path at the slow corner (registered q, ones count, bin select, saturating increment, bin
+  write) takes about 8.8 ns of the 10 ns clock.
