@@ -310,11 +310,11 @@ another.
        staircase, two conversions for the forced run and the power figure
        from the second of two conversions.
      - The CPU time that ``.ci/run`` prints, with each bench's share in
-       the README: 150 CPU minutes on the EPYC host (161 in a run an hour
-       before), about 144 at the host speed of the CI before from
-       side-by-side ratios, since the detector
-       and dnl repairs (DR18, DR25) took back much of what the cuts saved.
-       Still open (pending, ``ci_time``).
+       the README. With the model, engine, flow and four faults in, the
+       clean-clone CI at 319517b printed 137 CPU minutes and 1364 s on the
+       EPYC host, but the unchanged sweep, dnl and detector decks took 0.79
+       of their time in the CI before, so at that hour's host speed it
+       would be about 173. Still open (pending, ``ci_time``).
    * - DR21
      - The tap buffer's first-stage PMOS was 0.68 um against a 0.6 um NMOS,
        so t and c crossed 64 mV lower on falling taps than on rising ones

@@ -73,6 +73,14 @@ schematics.
 | DNL yield at slow, 40 mismatch samples | at least 0.95 with worst \|DNL\| at most 0.6 LSB | 1.0 (40 of 40), worst \|DNL\| 0.153 to 0.325 LSB | CI, `dnl` (extracted transitions) |
 | Supply power at typical | at most 1.0 mW | 0.554 mW | CI, `power` (extracted) |
 | SAFF hold, 10 µs with swapped inputs at 105 °C | 0 flips | 0 at typical, slow, fast | CI, `saff_hold` (schematic) |
+| Model LSB at typical, slow, fast | within 5 % of the sweep's (goal `model_lsb_error`) | 37.567, 47.233, 35.933 ps, error 0 to the printed digit | CI, `model` (short whole-circuit run, extracted, then the model) |
+| Model full-range endpoint INL at typical, slow, fast | recorded | 0.076, 0.081, 0.093 LSB | CI, `model` (model) |
+| Stop-tree skew over the 31 SAFF clocks at typical, slow, fast | at most 2 ps (project row `stop_skew`) | 0.40, 0.61, 0.22 ps | CI, `model` (extracted) |
+| Engine histogram DNL against the programmed DNL, typical and slow delay sets | at most 0.1 LSB | 0.0586, 0.0628 LSB | CI, `engine` (Icarus) |
+| Engine self-check failures | 0 | 0 | CI, `engine` (Icarus) |
+| Engine outputs unknown after reset | 0 | 0 | CI, `reset` (Icarus) |
+| Engine route violations, OpenROAD flow | 0 | 0 (4,036 cells) | CI, `flow` |
+| Engine setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 1.154 and 0.286 ns slow, 6.334 and 0.121 ns fast | CI, `flow` |
 | Stop tree delay and leaf skew at typical, slow, fast | 2 ps skew (design target) | 206, 325, 141 ps; 0.36, 0.63, 0.22 ps | `make design BENCH=stop_tree CORNER=C` (schematic) |
 | Rising against falling tap sampling instant at slow, 4 legs | none | 5.8 ps | `make design BENCH=tap_aperture CORNER=slow` (schematic) |
 
@@ -96,36 +104,40 @@ and the sweep was split. Detector and sweep give the same class at every point.
 The SAFF, stop tree and tap buffer benches at two of those corners are in
 `doc/crossings_blocks.md` (schematic).
 
-The table's figures are from the clean-clone CI of this state on an 8-core EPYC host, alone on the
-machine. It ended SIGNOFF OPEN on `signoff/anktdc.toml`, with only pending rows open, and SIGNOFF
-PASS on `signoff/delay_line.toml`. `.ci/run` printed 1435 s of wall time and 8990 s of CPU time
-(150 CPU minutes). Summed from its run folders, each run's time from its deck to its last log
-line, the shares were these, against the CI of the state before on a host of the same kind:
+The table's figures are from the clean-clone CI at commit 319517b on an 8-core EPYC host, alone
+on the machine (the commits after it change documents only). It ended SIGNOFF PASS on both
+`signoff/anktdc.toml` and `signoff/delay_line.toml`, with the four planted faults caught (the
+capture edge on `detector`, a stop-tree leaf on `model`, a leg's enable gate on the wrong track in the drawn line, caught by LVS, and bin
+saturation on `engine`). `.ci/run` printed 1364 s of wall time and 8225 s of CPU time (137 CPU
+minutes). Summed from its run folders, each run's time from its deck or command to its last file
+(the flow's from its own CPU count, since it runs on two cores), the shares were these, against
+the CI before on a host of the same kind:
 
 | Bench | Runs | CPU minutes | Before |
 |---|---|---|---|
-| `sweep` | 3 | 59.8 | 67.9 |
-| `dnl` | 40 | 41.5 | 44.0 |
-| `detector` | 123 | 37.3 | 39.0 |
-| `sweep_forced` | 3 | 4.3 | 6.0 |
-| `line` | 3 | 2.7 | 4.3 |
-| `power` | 1 | 2.4 | 2.1 |
-| planted capture-edge fault (`detector`) | 3 | 0.9 | 0.9 |
+| `sweep` | 3 | 48.4 | 59.8 |
+| `dnl` | 40 | 33.5 | 41.5 |
+| `detector` | 123 | 28.3 | 37.3 |
+| `flow` | 1 | 5.8 | none |
+| `model` | 3 | 5.1 | none |
+| planted stop-tree leaf fault (`model`) | 3 | 4.8 | none |
+| `sweep_forced` | 3 | 3.4 | 4.3 |
+| `line` | 3 | 2.4 | 2.7 |
+| `power` | 1 | 1.9 | 2.4 |
+| `engine` | 1 | 0.9 | none |
+| planted saturation fault (`engine`) | 1 | 0.9 | none |
+| planted capture-edge fault (`detector`) | 3 | 0.7 | 0.9 |
 | `saff_hold` | 3 | 0.2 | 0.2 |
+| `reset` | 1 | under 0.1 | none |
 
-The host's speed under full load drifts. An earlier clean-clone CI of the same benches an hour
-before printed 161 CPU minutes with the same figures, and then eight copies at once of the slow
-detector run (schematic) took 31.9 CPU s each, where that run took 21.8 s in the CI before. So
-the cuts were also measured with old and new decks side by side on the host: 0.84 of the CPU time
-for the slow sweep (0.82 of the Newton iterations), 0.89 for six detector runs (0.82 of the
-iterations), 0.96 for two dnl samples, 0.69 for the forced run and 0.63 for the line bench, with
-the power deck, unchanged, at 1.09 as the spread of such pairs. On the state before's shares that
-gives about 144 CPU minutes. Each figure is over 0.8 of the state before (132) and leaves no room
-in the architecture's CI budget of about 150 for the model, engine and flow, so the time stands on
-the pending list (`ci_time`). On a 2-core machine of the slower kind this CI would take about
-150 x 1.6 / 2, some 120 minutes, at the limit allowed. The sweep prints bounds on how much later
-odd SAFFs sample than even ones (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`). At the three
-named corners this CI read -1.12 to 16.10, -4.40 to 10.10 and 1.90 to 10.30 ps (extracted).
+The host's speed under full load drifts. The sweep, dnl and detector decks are the same as in the
+CI before and took 0.79 of its CPU time here, so at that hour's speed this CI would take about 173
+CPU minutes. 137 is within the architecture's budget of about 150, and on a 2-core machine of the
+slower kind it comes to about 110 minutes against the 120 allowed, but since that does not hold at
+the slower hours, the time stays on the pending list (`ci_time`). The sweep prints bounds on how
+much later odd SAFFs sample than even ones (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`). At
+the three named corners this CI read -1.12 to 16.10, -4.40 to 10.10 and 1.90 to 10.30 ps
+(extracted), as before.
 
 ## Tools
 
@@ -145,8 +157,8 @@ named corners this CI read -1.12 to 16.10, -4.40 to 10.10 and 1.90 to 10.30 ps (
     make check      # the tests: layout, pytest, then signoff run on both configurations
 
 Both start from a fresh clone: `make sweep` installs the Python packages and draws the line
-before its run (about 22 CPU minutes at typical on the EPYC host), and `make check` is what
-`.ci/run` calls.
+before its run (17 CPU minutes at typical on the EPYC host from a fresh clone at 319517b, with
+LSB 37.567 ps), and `make check` is what `.ci/run` calls.
 
 `make layout` draws the line into `build/layout/`, and `make layout-plot` redraws the picture
 above. `make flow` takes the engine through the OpenROAD flow into `build/flow/`, and

@@ -1,0 +1,196 @@
+# anktdc datasheet
+
+anktdc is a 5-bit time-to-digital converter macro for IHP SG13G2. It measures the skew from a
+rising edge on `start` to a rising edge on `stop` with a 40 ps LSB over a 1.28 ns range, one
+conversion every 10 ns, on a 1.08 V to 1.32 V core supply from 0 °C to 105 °C. The start edge runs
+down a line of 31 delay cells and the stop edge clocks 31 sense-amplifier flip-flops (SAFFs), one
+on each tap, so q holds a thermometer code of how far the edge got. A corner detector times an RC
+line against the clock after reset and sets how many of the four legs of every delay cell conduct,
+which keeps the LSB near 40 ps from a slow die to a fast one. A synthesised code-density engine,
+`tdc_cde`, counts the codes for production test and shifts the histogram out.
+
+Every figure below names the run that made it and says what was simulated. "Extracted" means
+the delay line was simulated from its drawn and extracted layout (capacitance only) and every
+other block from its schematic, "schematic" means all blocks from their schematics, and "model"
+means the real-number model `tdc_model` in Icarus. "CI" is the clean-clone run of `.ci/run` at
+commit 319517b, whose run folders are under `build/signoff/anktdc/spec/`. The commits after it
+change documents only.
+
+## Pins
+
+The analog macro is the subcircuit `tdc_core`. Every input is a full-swing CMOS signal.
+
+| Pin | Direction | Function |
+|---|---|---|
+| start | in | A rising edge starts a conversion. High for at least 2.0 ns and low for at least 2.5 ns. |
+| stop | in | A rising edge ends it, while start is still high. High and low for at least 1.0 ns each. |
+| clk | in | 100 MHz, 50 % ± 1 % duty. Times the detector. |
+| rst_n | in | Active low, released synchronously to clk. |
+| ovr_en | in, static | 1 forces the class to ovr_code. |
+| ovr_code[1:0] | in, static | Forced class, coded as cls. |
+| q[30:0] | out | Thermometer code. q[k] is 1 when the start edge had passed tap k+1 at the stop edge. Valid 1.0 ns after stop rises, until the next stop rises. |
+| cls[1:0] | out | Detector class: 11 slow, 10 typical, 00 fast. 01 is invalid and drives like typical. Valid 3.5 clock cycles after reset is released. |
+| stop_out | out | Buffered stop from the stop tree's 32nd leaf, for the engine. |
+| vdd, vss | supply | 1.08 V to 1.32 V core supply. |
+
+The code-density engine is the module `tdc_cde`. It sits beside the macro on the same clock.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | The macro's 100 MHz clock. |
+| rst_n | in | Active low, asserted asynchronously and released synchronously. Clears the bins, the reject count, code and sdo. |
+| q[30:0] | in | The macro's q. It is registered 20 ns to 30 ns after each stop. |
+| stop | in | The macro's stop_out. Each rising edge marks one conversion. |
+| count_en | in, static | 1 counts each conversion into its bin. Synchronised by two flip-flops. |
+| shift_en | in, static | 1 with count_en at 0 shifts the bins out on sdo, one bit a clock. Synchronised by two flip-flops. |
+| sdo | out | 0 until shifting starts, then one start bit at 1, then bins 0 to 31 and the reject count, 16 bits each, most significant bit first. |
+| code[4:0] | out | Binary code of the last counted conversion. It changes 30 ns to 40.3 ns after that conversion's stop, and the engine bench reads it 45 ns after. Rejects leave it unchanged. |
+
+## Transfer curve
+
+![Transfer curve](transfer.png)
+
+The code against stop-minus-start skew at the three named corners, from the 32 steps of the
+`sweep` bench in CI (whole circuit, extracted line, the detector setting the legs). The first
+transition lies between 1.18 and 1.32 LSB at every corner, so code 0 is always seen and a tester
+window from -0.1 ns holds code 1 whole.
+
+| Corner | Process, supply, temperature | Class (cls) | Legs on | LSB | First transition | Codes seen |
+|---|---|---|---|---|---|---|
+| typical | tt, 1.20 V, 27 °C | 1 (10) | 3 | 37.57 ps | 1.18 LSB | 0 to 31 |
+| slow | ss, 1.08 V, 105 °C | 2 (11) | 4 | 47.23 ps | 1.32 LSB | 0 to 31 |
+| fast | ff, 1.32 V, 0 °C | 0 (00) | 2 | 35.93 ps | 1.20 LSB | 0 to 31 |
+
+With the class forced to typical the same circuit gives 37.82, 60.62 and 25.31 ps at typical, slow and fast
+(`sweep_forced`, CI, extracted), so the detector takes the worst-to-best spread to 0.320 of what
+it is without it, where the specification asks for at most 0.7.
+
+## Linearity
+
+![DNL and INL at slow](dnl_slow.png)
+
+DNL and INL of codes 1 to 30 at the slow corner over the `dnl` bench's 40 mismatch samples in CI.
+Each sample's transitions are probed on the macro (extracted line) and its SAFF timing offsets are
+read on a staircase of separate SAFFs (schematic) with the same mismatch statistics. All 40 samples hold the specification's 0.6 LSB, with the worst |DNL| of a sample between 0.153 and 0.325 LSB.
+
+![Model INL](inl_model.png)
+
+The model's full-range endpoint INL at the three corners, from the `model` bench in CI. It stays within 0.1 LSB everywhere, with the odd/even pattern of the rising and falling cells.
+
+| Figure | typical | slow | fast | Run |
+|---|---|---|---|---|
+| Endpoint INL, whole circuit | 0.065 LSB | 0.071 LSB | 0.097 LSB | `sweep`, CI, extracted |
+| Endpoint INL, model over the full range | 0.076 LSB | 0.081 LSB | 0.093 LSB | `model`, CI, model |
+| LSB, model | 37.567 ps | 47.233 ps | 35.933 ps | `model`, CI, model |
+| LSB, model over the whole circuit, less 1 | 0 | 0 | 0 | goal `model_lsb_error`, CI |
+
+## Across the supply and temperature range
+
+The detector's class and the whole sweep at each crossing of the supply and temperature range,
+and at five dies next to a class threshold, each one `signoff sim` run with no mismatch (extracted
+line). The full table with its commands is `doc/crossings.md`, made by `benches/crossings.py`
+outside CI.
+
+| Process, supply, temperature | Class | LSB (ps) | First transition (LSB) |
+|---|---|---|---|
+| ss, 1.08 V, 0 C | 2 | 47.90 | 1.461 |
+| ss, 1.32 V, 0 C | 1 | 37.06 | 1.299 |
+| ff, 1.08 V, 105 C | 1 | 38.01 | 1.137 |
+| ff, 1.32 V, 105 C | 0 | 38.87 | 1.232 |
+| tt, 1.32 V, 0 C | 0 | 43.73 | 1.258 |
+| tt, 1.32 V, 105 C | 0 | 46.36 | 1.268 |
+| tt, 1.08 V, 0 C | 2 | 37.72 | 1.256 |
+| tt, 1.08 V, 105 C | 2 | 37.44 | 0.931 |
+| sf, 1.08 V, 105 C | 2 | 36.74 | 1.181 |
+| fs, 1.08 V, 105 C | 2 | 38.43 | 0.869 |
+| sf, 1.32 V, 0 C | 0 | 43.21 | 1.384 |
+| fs, 1.32 V, 0 C | 0 | 44.26 | 1.193 |
+| ss, 1.32 V, 60 C | 1 | 38.14 | 1.314 |
+| sf, 1.20 V, 60 C | 1 | 37.45 | 1.365 |
+| sf, 1.32 V, 60 C | 0 | 44.64 | 1.305 |
+| tt, 1.26 V, 0 C | 0 | 48.25 | 1.29 |
+| ff, 1.14 V, 60 C | 0 | 48.81 | 1.165 |
+
+The largest LSB in the box is 48.81 ps (ff, 1.14 V, 60 °C, class 0) and the smallest 36.74 ps
+(sf, 1.08 V, 105 °C, class 2), both inside the specification's 30 ps to 54 ps. The detector rows
+are of this circuit. Most sweep rows were run before the tap buffer's first PMOS was resized and
+before the sweep was split into loose codes and an accurate conversion, and they have not been
+rerun since.
+
+## Power
+
+The macro draws 0.554 mW from its supply at typical, converting every 10 ns at mid-scale (640 ps),
+with the class captured and the detector idle (`power`, CI, extracted). The specification allows
+1.0 mW.
+
+## Code-density test
+
+The tester measures each code's width with the engine. It places stop at random from -0.1 ns to
+1.8 ns after start, so every code of a good die from the fastest to a slow one at the 54 ps bound
+is inside the window, and it counts how often each code comes up. A code's share of the events
+over the mean share of codes 1 to 30 is its width in LSB, so DNL_k = H_k / mean(H_1..H_30) - 1.
+
+1. Hold rst_n low for at least five clock cycles and release it 1 ns after a rising clk edge. The
+   class is valid 3.5 cycles later, and the bench waits 12.
+2. Raise count_en at least five cycles before the first stop that should count.
+3. Run start at 100 MHz and place stop from -0.1 ns to 1.8 ns after each start edge it belongs to,
+   high for 2 ns, with stop edges at least 40 ns apart, so q is settled when the engine registers
+   it. Send 65,536 events. At a 38 ps LSB each code then gets about 1,300 events, which leaves a
+   DNL error of about 0.03 LSB rms a code.
+4. Lower count_en, then raise shift_en. The engine finishes an increment in flight before it
+   shifts, so shift_en may rise at any phase of clk.
+5. Sample sdo once a clock. It stays 0 until the start bit, which comes 2 or 3 clocks after
+   shift_en rises, and then sends 528 bits: bins 0 to 31 and the reject count, 16 bits each, most
+   significant bit first. A full read-out leaves every bin at zero.
+6. Lower shift_en, and sdo goes back to 0.
+
+A code whose q[0] is 0 while another bit is 1 comes from a stop after start fell, with the falling
+edge still in the line. The engine counts it in the reject count, not in a bin. Bins and the reject
+count saturate at 65,535.
+
+The `engine` bench runs the engine around the macro model in Icarus with two delay sets that it
+writes itself: a typical one (37.6 ps LSB, first transition at 1.2 LSB) and one at the slow bound
+(54 ps LSB, first transition at 2 LSB, so code 31 starts at 1.728 ns), each with a known DNL of up
+to about ±0.3 LSB. With 65,536 events a set, the histogram's DNL lies within 0.0586 and
+0.0628 LSB of the programmed one (the specification allows 0.1 LSB). Events across the whole
+start period, read-outs with an event in flight and a bin and the reject count driven past full
+scale gave 0 failures, and no output is unknown after reset (`reset`). Both are CI runs.
+
+The engine goes through the stock OpenROAD flow on `sg13g2_stdcell` at 100 MHz (`flow`, CI). It
+has 4,036 cells, 575 of them flip-flops, and routes with 0 violations. Timed with late
+paths 5 % slower and early paths 5 % faster, its worst setup and hold slacks are 1.154 ns and 0.286 ns at the
+slow Liberty corner (1.08 V, 125 °C) and 6.334 ns and 0.121 ns at the fast one (1.32 V, -40 °C).
+
+## Model
+
+`model/tdc_model.sv` is a real-number SystemVerilog model of `tdc_core` for logic benches. Tap k
+switches rise_k after the start pin rises and again fall_k after it falls, and SAFF k samples its
+tap offset_k after its clock, which comes arrival_k after the stop pin. So transition k in
+stop-minus-start skew is T_k = rise_k - arrival_k - offset_k, and a stop after start fell, with the
+falling edge still in the line, gives a reject code. The class is typical during reset and the
+corner's 3.5 cycles after release, or ovr_code under ovr_en. Another class than the file's scales
+each cell's share of the delays by the leg ratio (1.420 for 2 legs and 0.779 for 4 against 3,
+from the CI sweeps).
+
+The `model` bench writes the parameters at each corner from a short whole-circuit run (extracted
+line) with the class forced to the corner's: three conversions 10 ns apart, the first two at the
+sweep's loose settings and the last at its accurate ones. The delays come from the last, whose
+stop comes after tap 31 as in the sweep's accurate conversion, and the first gives the model's
+first-edge delays, for a start edge after a long idle. The SAFF's sampling delay is the dnl bench's
+nominal one, so the model leaves out the step between odd and even SAFFs (on the pending list as
+`saff_sampling_spread`). The model then runs in Icarus with stop stepped by 1 ps over the range.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| LSB from the model's staircase | 37.567 ps | 47.233 ps | 35.933 ps |
+| LSB of the whole circuit (`sweep`) | 37.567 ps | 47.233 ps | 35.933 ps |
+| LSB of the first edge after idle, from the short run | 38.688 ps | 47.886 ps | 37.218 ps |
+| First transition, model | 1.278 LSB | 1.376 LSB | 1.280 LSB |
+| Stop-tree skew over the 31 SAFFs | 0.40 ps | 0.61 ps | 0.22 ps |
+| SAFF clock to q | 123.5 ps | 202.7 ps | 80.7 ps |
+| stop pin to stop_out | 342.1 ps | 540.3 ps | 234.0 ps |
+
+All from the `model` bench in CI (whole circuit with the extracted line, then the model). The
+model's LSB and the sweep's agree to the printed 0.001 ps at every corner, so the goal
+`model_lsb_error` (within 5 %) reads 0. Both take their transitions on a 1 ps grid, which rounds
+the LSB to 1/30 ps. The stop-tree skew is held to 2 ps by a project row.
