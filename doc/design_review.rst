@@ -4,8 +4,7 @@ Design review
 The plan was reviewed twice before design work, each time by reading and
 calculation against the specification, with no simulation. The table keeps
 each failing case, its severity, the fix and the run that covers it. A case
-whose covering run belongs to a part not built yet says so and stands on the
-pending list (``signoff/pending``).
+whose figure is still unmet stands on the pending list (``signoff/pending``).
 
 First review
 ------------
