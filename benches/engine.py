@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tdcmeas import histogram, icarus, linearity  # noqa: E402
+from tdcmeas import histogram, icarus, linearity, model  # noqa: E402
 from tdcmeas.linearity import MeasurementError  # noqa: E402
 
 # all times in integer femtoseconds
@@ -87,19 +87,9 @@ class Taps:
         self.corner = corner
 
     def write(self, path):
-        corner = self.corner
-        lines = [
-            f"class {corner.file_class}",
-            "leg_ratio_2 1.420",
-            "leg_ratio_4 0.779",
-            f"stop_out_ps {corner.stop_out_ps:.3f}",
-            f"q_delay_ps {corner.q_delay_ps:.3f}",
-            "# k rise_ps fall_ps first_rise_ps arrival_ps offset_ps",
-        ]
-        for k in range(TAPS):
-            delays = (self.rise[k], self.fall[k], self.first_rise[k], self.arrival[k], self.offset[k])
-            lines.append(f"tap {k + 1} " + " ".join(f"{value / PS:.3f}" for value in delays))
-        Path(path).write_text("\n".join(lines) + "\n")
+        delays = np.array([self.rise, self.fall, self.first_rise, self.arrival, self.offset]) / PS
+        model.write_parameters(path, f"benches/engine.py, {self.corner.name} delay set", self.corner.file_class,
+                               self.corner.stop_out_ps, self.corner.q_delay_ps, delays)
 
     def programmed_dnl(self):
         return linearity.dnl(self.transitions.astype(float))

@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from dnl import SAMPLING_DELAY  # noqa: E402
 from tdcmeas import icarus, linearity, probes, spice  # noqa: E402
-from tdcmeas.model import read_staircase, staircase_transitions  # noqa: E402
+from tdcmeas.model import read_staircase, staircase_transitions, write_parameters  # noqa: E402
 
 TAPS = probes.TAPS
 CONVERSIONS = 3
@@ -32,11 +32,6 @@ STOP_STEP = 1.0e-9
 # forced class as cls codes it, by the corner's detector class
 OVR_CODE = {"0": 0, "1": 2, "2": 3}
 PARENTS = ["tdc_core", "tdc_converter", "tdc_saff_array", "tdc_det_line"]
-# Cell delay on 2 and on 4 legs over that on 3, from the extracted sweeps of the last clean-clone
-# CI: fast detected (2 legs) 35.933 ps over forced typical 25.307 ps, slow detected (4 legs)
-# 47.233 ps over forced typical 60.623 ps. They matter only when the model's class is overridden.
-LEG_RATIO_2 = 1.420
-LEG_RATIO_4 = 0.779
 SKEW_FIRST_PS, SKEW_LAST_PS, SKEW_STEP_PS = -200.0, 1900.0, 1.0
 
 
@@ -136,23 +131,6 @@ def deck(header, netlist, ovr_code):
     return "\n".join(lines) + "\n"
 
 
-def write_parameters(path, corner_class, delays, stop_out, q_delay):
-    rise, fall, first_rise, arrival, offset = delays
-    lines = [
-        "# anktdc model parameters, written by benches/model.py from its whole-circuit run",
-        f"class {corner_class}",
-        f"leg_ratio_2 {LEG_RATIO_2:.3f}",
-        f"leg_ratio_4 {LEG_RATIO_4:.3f}",
-        f"stop_out_ps {stop_out * 1e12:.3f}",
-        f"q_delay_ps {q_delay * 1e12:.3f}",
-        "# k rise_ps fall_ps first_rise_ps arrival_ps offset_ps",
-    ]
-    for k in range(TAPS):
-        values = " ".join(f"{column[k] * 1e12:.3f}" for column in (rise, fall, first_rise, arrival, offset))
-        lines.append(f"tap {k + 1} {values}")
-    path.write_text("\n".join(lines) + "\n")
-
-
 def run_model(folder, parameters):
     """Compile and run the model's staircase bench; returns skews (s) and codes."""
     sources = [ROOT / "model" / "tdc_model.sv", ROOT / "benches" / "model_tb.sv"]
@@ -195,8 +173,9 @@ def main():
     offset = np.full(TAPS, SAMPLING_DELAY[corner])
 
     parameters = folder / "model_params.txt"
-    write_parameters(parameters, corner_class, (rise, fall, first_rise, arrival, offset),
-                     scalars["stop_out"], float(q_delays.max()))
+    write_parameters(parameters, "benches/model.py from its whole-circuit run", int(corner_class),
+                     scalars["stop_out"] * 1e12, float(q_delays.max()) * 1e12,
+                     np.array([rise, fall, first_rise, arrival, offset]) * 1e12)
     skews, codes = run_model(folder, parameters)
     transitions = staircase_transitions(skews, codes, SKEW_STEP_PS * 1e-12)
     circuit = rise - arrival - offset

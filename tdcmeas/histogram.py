@@ -21,9 +21,7 @@ def decode(bits, bins=BINS, width=WIDTH):
         raise MeasurementError("no sdo samples")
     if set(text) - {"0", "1"}:
         raise MeasurementError(f"sdo samples hold other symbols than 0 and 1: {sorted(set(text) - {'0', '1'})}")
-    start = text.find("1")
-    if start < 0:
-        raise MeasurementError("no start bit in the sdo samples")
+    start = start_index(text)
     words = bins + 1
     data = text[start + 1:start + 1 + words * width]
     if len(data) < words * width:

@@ -1,9 +1,39 @@
-"""Code transitions of the model from the staircase of codes that its bench writes."""
+"""The model's parameter file, and its code transitions from the staircase that its bench writes."""
 
 import numpy as np
 
 from .linearity import MeasurementError
 from .probes import TAPS
+
+# Cell delay on 2 and on 4 legs over that on 3, from the extracted sweeps of a clean-clone CI:
+# fast detected (2 legs) 35.933 ps over forced typical 25.307 ps, slow detected (4 legs)
+# 47.233 ps over forced typical 60.623 ps. They matter only when the model's class is overridden.
+LEG_RATIO_2 = 1.420
+LEG_RATIO_4 = 0.779
+COLUMNS = ("rise_ps", "fall_ps", "first_rise_ps", "arrival_ps", "offset_ps")
+
+
+def write_parameters(path, source, corner_class, stop_out_ps, q_delay_ps, taps):
+    """The file that tdc_model reads: the class, the leg ratios, the stop_out and q delays, and a
+    line a tap with the five columns of taps (rise, fall, first rise, arrival, offset) in
+    picoseconds. Columns that are not 31 finite values, or a garbled class or delay, fail."""
+    table = np.asarray(taps, dtype=float)
+    if table.shape != (len(COLUMNS), TAPS) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"model parameters need {len(COLUMNS)} columns of {TAPS} finite delays")
+    if corner_class not in (0, 1, 2) or not (stop_out_ps > 0 and q_delay_ps > 0):
+        raise MeasurementError("model class, stop_out delay or q delay garbled")
+    lines = [
+        f"# anktdc model parameters, written by {source}",
+        f"class {corner_class}",
+        f"leg_ratio_2 {LEG_RATIO_2:.3f}",
+        f"leg_ratio_4 {LEG_RATIO_4:.3f}",
+        f"stop_out_ps {stop_out_ps:.3f}",
+        f"q_delay_ps {q_delay_ps:.3f}",
+        "# k " + " ".join(COLUMNS),
+    ]
+    lines += [f"tap {k + 1} " + " ".join(f"{value:.3f}" for value in table[:, k]) for k in range(TAPS)]
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 def read_staircase(path):

@@ -82,3 +82,25 @@ def test_missing_or_empty_file_fails(tmp_path):
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(MeasurementError):
         model.read_staircase(tmp_path / "empty.txt")
+
+
+def test_parameter_file_round_trip(tmp_path):
+    taps = np.array([330.0 + 40.0 * np.arange(31) + column for column in range(5)])
+    path = tmp_path / "params.txt"
+    model.write_parameters(path, "a test", 2, 310.0, 240.0, taps)
+    lines = path.read_text().splitlines()
+    assert "class 2" in lines and "stop_out_ps 310.000" in lines and "q_delay_ps 240.000" in lines
+    tap_lines = [line.split() for line in lines if line.startswith("tap ")]
+    assert [int(fields[1]) for fields in tap_lines] == list(range(1, 32))
+    assert np.allclose(np.array([[float(v) for v in fields[2:]] for fields in tap_lines]).T, taps)
+
+
+def test_parameter_file_refuses_garbled_input(tmp_path):
+    taps = np.ones((5, 31))
+    with pytest.raises(MeasurementError):
+        model.write_parameters(tmp_path / "p.txt", "a test", 1, 310.0, 240.0, taps[:, :30])
+    with pytest.raises(MeasurementError):
+        model.write_parameters(tmp_path / "p.txt", "a test", 3, 310.0, 240.0, taps)
+    taps[2, 5] = np.nan
+    with pytest.raises(MeasurementError):
+        model.write_parameters(tmp_path / "p.txt", "a test", 1, 310.0, 240.0, taps)

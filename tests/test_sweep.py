@@ -102,9 +102,9 @@ def test_short_bit_table_fails():
         probes.read_bits(CASES / "short_bits.txt", [1e-9])
 
 
-def run_post(folder):
+def run_post(folder, *options):
     return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "sweep_post.py")],
+        [sys.executable, str(ROOT / "benches" / "sweep_post.py"), *options],
         env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
         capture_output=True,
         text=True,
@@ -295,19 +295,10 @@ def test_parity_step_needs_both_bounds():
         sweep.parity_step(low, high)
 
 
-def run_post_mode(folder, mode):
-    return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "sweep_post.py"), mode],
-        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
-
-
 def test_post_script_fine_only_mode_reads_the_accurate_part(tmp_path):
     made = subprocess.run([sys.executable, str(CASES / "make_sweep_case.py"), str(tmp_path)], capture_output=True, text=True)
     assert made.returncode == 0, made.stderr
-    result = run_post_mode(tmp_path, "--fine-only")
+    result = run_post(tmp_path, "--fine-only")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     # both accurate conversions count, 0.2 % slow and 0.2 % fast, so 40 ps and not 39.92 ps
@@ -317,7 +308,7 @@ def test_post_script_fine_only_mode_reads_the_accurate_part(tmp_path):
     # no accurate part: nothing to read
     log = tmp_path / "run.log"
     log.write_text("".join(line for line in log.read_text().splitlines(keepends=True) if "_fine " not in line))
-    assert run_post_mode(tmp_path, "--fine-only").returncode != 0
+    assert run_post(tmp_path, "--fine-only").returncode != 0
 
 
 def test_post_script_modes_exclude_each_other(tmp_path):
