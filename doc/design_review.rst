@@ -109,7 +109,8 @@ First review
      - Project row ``stop_skew`` (at most 2 ps) on the ``model`` bench's
        31 stop arrivals at every corner (whole circuit, extracted line),
        with the planted fault ``stop_leaf_pmos`` (one leaf's PMOS at half
-       width, 18.66 ps at typical), the design bench
+       width, 18.66 ps at typical in ``signoff sim`` on a patched copy,
+       extracted line), the design bench
        ``benches/design/stop_tree.sp`` and the stop arrivals in the ``dnl``
        bench.
    * - DR12
@@ -313,7 +314,8 @@ another.
        clean-clone CI at 319517b printed 137 CPU minutes and 1364 s on the
        EPYC host, but the unchanged sweep, dnl and detector decks took 0.79
        of their time in the CI before, so at that hour's host speed it
-       would be about 173. Still open (pending, ``ci_time``).
+       would be about 173, and the final clean-clone CI at 652e94d printed
+       192 with the same figures. Still open (pending, ``ci_time``).
    * - DR21
      - The tap buffer's first-stage PMOS was 0.68 um against a 0.6 um NMOS,
        so t and c crossed 64 mV lower on falling taps than on rising ones

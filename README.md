@@ -104,40 +104,40 @@ and the sweep was split. Detector and sweep give the same class at every point.
 The SAFF, stop tree and tap buffer benches at two of those corners are in
 `doc/crossings_blocks.md` (schematic).
 
-The table's figures are from the clean-clone CI at commit 319517b on an 8-core EPYC host, alone
-on the machine (the commits after it change documents only). It ended SIGNOFF PASS on both
-`signoff/anktdc.toml` and `signoff/delay_line.toml`, with the four planted faults caught (the
-capture edge on `detector`, a stop-tree leaf on `model`, a leg's enable gate on the wrong track in the drawn line, caught by LVS, and bin
-saturation on `engine`). `.ci/run` printed 1364 s of wall time and 8225 s of CPU time (137 CPU
-minutes). Summed from its run folders, each run's time from its deck or command to its last file
-(the flow's from its own CPU count, since it runs on two cores), the shares were these, against
-the CI before on a host of the same kind:
+The table's figures are from the clean-clone CI at commit 652e94d on an 8-core EPYC host, alone
+on the machine (the commits after it change documents only); a clean-clone CI at 319517b an hour
+and a half before gave every figure the same. Both ended SIGNOFF PASS on `signoff/anktdc.toml` and
+`signoff/delay_line.toml`, with the four planted faults caught (the capture edge on `detector`, a
+stop-tree leaf on `model`, a leg's enable gate on the wrong track in the drawn line, caught by LVS,
+and bin saturation on `engine`). At 652e94d `.ci/run` printed 1863 s of wall time and 11530 s of
+CPU time (192 CPU minutes), at 319517b 1364 s and 8225 s (137 CPU minutes). Summed from the run
+folders, each run's time from its deck or command to its last file (the flow's from its own CPU
+count, since it runs on two cores):
 
-| Bench | Runs | CPU minutes | Before |
+| Bench | Runs | CPU minutes at 652e94d | at 319517b |
 |---|---|---|---|
-| `sweep` | 3 | 48.4 | 59.8 |
-| `dnl` | 40 | 33.5 | 41.5 |
-| `detector` | 123 | 28.3 | 37.3 |
-| `flow` | 1 | 5.8 | none |
-| `model` | 3 | 5.1 | none |
-| planted stop-tree leaf fault (`model`) | 3 | 4.8 | none |
-| `sweep_forced` | 3 | 3.4 | 4.3 |
-| `line` | 3 | 2.4 | 2.7 |
-| `power` | 1 | 1.9 | 2.4 |
-| `engine` | 1 | 0.9 | none |
-| planted saturation fault (`engine`) | 1 | 0.9 | none |
-| planted capture-edge fault (`detector`) | 3 | 0.7 | 0.9 |
-| `saff_hold` | 3 | 0.2 | 0.2 |
-| `reset` | 1 | under 0.1 | none |
+| `sweep` | 3 | 65.2 | 48.4 |
+| `dnl` | 40 | 45.0 | 33.5 |
+| `detector` | 123 | 43.7 | 28.3 |
+| `flow` | 1 | 8.1 | 5.8 |
+| `model` | 3 | 7.4 | 5.1 |
+| planted stop-tree leaf fault (`model`) | 3 | 6.4 | 4.8 |
+| `sweep_forced` | 3 | 4.7 | 3.4 |
+| `line` | 3 | 3.8 | 2.4 |
+| `power` | 1 | 2.8 | 1.9 |
+| `engine` | 1 | 1.4 | 0.9 |
+| planted saturation fault (`engine`) | 1 | 1.2 | 0.9 |
+| planted capture-edge fault (`detector`) | 3 | 1.2 | 0.7 |
+| `saff_hold` | 3 | 0.3 | 0.2 |
+| `reset` | 1 | under 0.1 | under 0.1 |
 
-The host's speed under full load drifts. The sweep, dnl and detector decks are the same as in the
-CI before and took 0.79 of its CPU time here, so at that hour's speed this CI would take about 173
-CPU minutes. 137 is within the architecture's budget of about 150, and on a 2-core machine of the
-slower kind it comes to about 110 minutes against the 120 allowed, but since that does not hold at
-the slower hours, the time stays on the pending list (`ci_time`). The sweep prints bounds on how
-much later odd SAFFs sample than even ones (`odd_even_delay_min_ps`, `odd_even_delay_max_ps`). At
-the three named corners this CI read -1.12 to 16.10, -4.40 to 10.10 and 1.90 to 10.30 ps
-(extracted), as before.
+The host's speed under full load drifts. Between the two runs only Python that writes the same
+files changed, yet every bench took about 1.4 times as long in the second. 192 CPU minutes is over
+the architecture's budget of about 150, and on a 2-core machine of the slower kind it comes to
+about 154 minutes against the 120 allowed, so the time stays on the pending list (`ci_time`). The
+sweep prints bounds on how much later odd SAFFs sample than even ones (`odd_even_delay_min_ps`,
+`odd_even_delay_max_ps`). At the three named corners both runs read -1.12 to 16.10, -4.40 to 10.10
+and 1.90 to 10.30 ps (extracted).
 
 ## Tools
 

@@ -13,8 +13,9 @@ Every figure below names the run that made it and says what was simulated. "Extr
 the delay line was simulated from its drawn and extracted layout (capacitance only) and every
 other block from its schematic, "schematic" means all blocks from their schematics, and "model"
 means the real-number model `tdc_model` in Icarus. "CI" is the clean-clone run of `.ci/run` at
-commit 319517b, whose run folders are under `build/signoff/anktdc/spec/`. The commits after it
-change documents only.
+commit 319517b, whose run folders are under `build/signoff/anktdc/spec/`. A clean-clone CI at the
+later commit 652e94d, which changed only Python that writes the same files, gave every figure the
+same.
 
 ## Pins
 
@@ -156,7 +157,8 @@ to about ±0.3 LSB. With 65,536 events a set, the histogram's DNL lies within 0.
 start period, read-outs with an event in flight and a bin and the reject count driven past full
 scale gave 0 failures, and no output is unknown after reset (`reset`). Both are CI runs.
 
-The engine goes through the stock OpenROAD flow on `sg13g2_stdcell` at 100 MHz (`flow`, CI). It
+The engine goes through the stock OpenROAD flow on `sg13g2_stdcell` at 100 MHz (`flow`, CI, timed on
+the routed netlist with the flow's own extracted wiring). It
 has 4,036 cells, 575 of them flip-flops, and routes with 0 violations. Timed with late
 paths 5 % slower and early paths 5 % faster, its worst setup and hold slacks are 1.154 ns and 0.286 ns at the
 slow Liberty corner (1.08 V, 125 °C) and 6.334 ns and 0.121 ns at the fast one (1.32 V, -40 °C).

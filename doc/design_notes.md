@@ -434,10 +434,11 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   accurate conversion, which follows 32 loose ones. Run as the sweep runs, the first two loose and
   the last accurate, the same deck read 37.565 ps and took 0.73 of the CPU time (115 s against
   158 s, side by side). The model bench now runs that way. A 2 ns lead-in in place of 12 ns saved
-  nothing (104 s against 98 s side by side at slow, the same delays to 0.01 ps).
+  nothing (104 s against 98 s side by side at slow, the same delays to 0.01 ps). All of these are
+  the model bench's deck run by hand on its own run folder (whole circuit, extracted line).
 - **The SAFF clock-to-q delay came from a SAFF at its threshold.** At slow the bench took the largest
   clock-to-q over every q bit that rose, and the mid-scale stop landed next to transition 17, whose
-  SAFF took 301.8 ps against 202 ps for the others. Fix: the delay comes from the last conversion,
+  SAFF took 301.8 ps against 202 ps for the others (`model` at slow, extracted line). Fix: the delay comes from the last conversion,
   whose stop comes long after every tap has switched. The sweep's `q_valid` row covers a SAFF that
   resolves late.
 - **The model accepted a tap given twice.** Its reader counted tap lines, so a file with tap 2 twice
