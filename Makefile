@@ -4,6 +4,7 @@ PYTHON ?= python3
 NGSPICE ?= ngspice
 CONFIG := signoff/anktdc.toml
 LINE_CONFIG := signoff/delay_line.toml
+SAMPLER_CONFIG := signoff/sampler.toml
 
 # named corners for design benches outside signoff
 CORNER ?= typical
@@ -34,6 +35,7 @@ check: setup layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run $(LINE_CONFIG)
+	signoff run $(SAMPLER_CONFIG)
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +43,7 @@ test: setup
 signoff: layout
 	signoff run $(CONFIG)
 	signoff run $(LINE_CONFIG)
+	signoff run $(SAMPLER_CONFIG)
 
 # acceptance sweep at one corner (default typical)
 sweep: setup layout
@@ -78,28 +81,42 @@ plots: setup
 clean:
 	rm -rf build
 
-# delay line layout (Magic, kit generators): build/layout/tdc_delay_line.gds, the three-unit slice
-# build/layout/tdc_delay_slice.gds, and the picture doc/layout_delay_line.png
+# delay line and sampler column layouts (Magic, kit generators): build/layout/tdc_delay_line.gds and
+# build/layout/tdc_sampler.gds, the slices build/layout/tdc_delay_slice.gds (three units) and
+# build/layout/tdc_sampler_slice.gds (six slots, one leaf), and the pictures doc/layout_delay_line.png
+# and doc/layout_sampler.png (the sampler over the line)
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+# height of the line, where the sampler column starts
+LINE_HEIGHT = 17.85
 
-.PHONY: layout layout-slice layout-plot
+.PHONY: layout layout-slice layout-plot layout-plot-sampler
 
-# Magic goes on with status 0 after a script error: the GDS is removed first and must come back
+# Magic goes on with status 0 after a script error: each GDS is removed first and must come back
 layout layout-slice: LAYOUT_MODE = $(if $(filter layout,$@),full,slice)
 layout layout-slice: LAYOUT_GDS = build/layout/$(if $(filter layout,$@),tdc_delay_line,tdc_delay_slice).gds
+layout layout-slice: SAMPLER_GDS = build/layout/$(if $(filter layout,$@),tdc_sampler,tdc_sampler_slice).gds
 layout layout-slice:
 	mkdir -p build/layout
-	rm -f $(LAYOUT_GDS)
+	rm -f $(LAYOUT_GDS) $(SAMPLER_GDS)
 	DELAY_LINE=$(LAYOUT_MODE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tdc_delay_line.tcl \
 	  < /dev/null > build/layout/$(LAYOUT_MODE).log 2>&1 || true
 	@grep '^layout:' build/layout/$(LAYOUT_MODE).log || true
 	@test -s $(LAYOUT_GDS) || { grep -iE 'error' build/layout/$(LAYOUT_MODE).log; echo "no $(LAYOUT_GDS)"; exit 1; }
+	SAMPLER=$(LAYOUT_MODE) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tdc_sampler.tcl \
+	  < /dev/null > build/layout/sampler-$(LAYOUT_MODE).log 2>&1 || true
+	@grep '^layout:' build/layout/sampler-$(LAYOUT_MODE).log || true
+	@test -s $(SAMPLER_GDS) || { grep -iE 'error' build/layout/sampler-$(LAYOUT_MODE).log; echo "no $(SAMPLER_GDS)"; exit 1; }
 
 layout-plot: layout
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/tdc_delay_line.gds doc/layout_delay_line.png \
 	  --width 1200 --panel all --panel 0:0.09
+
+# the whole column over the line, then the root of the stop tree with SAFFs 15 to 18
+layout-plot-sampler: layout
+	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/tdc_delay_line.gds doc/layout_sampler.png \
+	  --place build/layout/tdc_sampler.gds:0,$(LINE_HEIGHT) --width 1200 --panel all --panel 0.477:0.599
 
 # code-density engine through the stock OpenROAD flow, timed at the slow and fast corners
 .PHONY: flow

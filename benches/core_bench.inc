@@ -1,13 +1,13 @@
 * whole macro with kit drivers and flip-flop loads
 .include ../cells/tdc_core.spice
 .include ../cells/tdc_converter.spice
-.include ../cells/tdc_saff_array.spice
 .include ../cells/tdc_det_line.spice
 .include flop_input.inc
 
-* Direct Newton and both gmin stepping methods fail on this circuit's operating point and source
-* stepping finds it, so start with source stepping: the same point in a few per cent of the iterations.
-.option noopiter gminsteps=0
+* Direct Newton fails on this circuit's operating point. With KLU, source stepping failed at most
+* points of the supply and temperature box once the sampler column was drawn, and dynamic gmin
+* stepping found every one, so gmin stepping goes first and source stepping stays as the fallback.
+.option noopiter gminsteps=1
 
 * supplies
 Vdd vdd 0 {vdd}

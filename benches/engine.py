@@ -32,7 +32,7 @@ READ_CYCLES = 1 + (histogram.BINS + 1) * histogram.WIDTH + 16
 # falling clk edges from shift_en rising to the start bit, at most
 START_BIT_LATEST = 5
 RESET_CYCLES = 5
-# the model holds the typical class for 3.5 cycles after release
+# the model switches to the corner's class 4.0 cycles after release
 SETTLE_CYCLES = 12
 
 DNL_EVENTS = 65_536
@@ -43,6 +43,7 @@ SATURATION_EVENTS = SATURATED + 5
 FLIGHT_DELAYS = [1_300 * PS + j * 3_700 * PS for j in range(10)]
 FLIGHT_EVENTS = 4
 SEED = 11
+COUNTERS = ("code_checks", "code_errors", "code_early_errors", "unknown_samples", "idle_ones")
 
 
 @dataclass
@@ -58,9 +59,10 @@ class Corner:
     saturates: str
 
 
+# The slow set's stop_out delay is the macro's slowest, at the slow corner.
 CORNERS = [
     Corner("typical", 1, 37.6, 1.2, 285.0, 45.0, 310.0, 240.0, "bin"),
-    Corner("slow", 2, 54.0, 2.0, 440.0, 70.0, 470.0, 380.0, "reject"),
+    Corner("slow", 2, 54.0, 2.0, 440.0, 70.0, 540.3, 380.0, "reject"),
 ]
 
 
@@ -88,8 +90,10 @@ class Taps:
 
     def write(self, path):
         delays = np.array([self.rise, self.fall, self.first_rise, self.arrival, self.offset]) / PS
+        # The class is never forced here, so the unswitched part only has to lie ahead of tap 1.
+        unswitched = delays[:3, 0] - 2 * self.corner.lsb_ps
         model.write_parameters(path, f"benches/engine.py, {self.corner.name} delay set", self.corner.file_class,
-                               self.corner.stop_out_ps, self.corner.q_delay_ps, delays)
+                               self.corner.stop_out_ps, self.corner.q_delay_ps, delays, unswitched)
 
     def programmed_dnl(self):
         return linearity.dnl(self.transitions.astype(float))
@@ -111,6 +115,7 @@ class Plan:
 
     def __init__(self, taps):
         self.taps = taps
+        self.stop_out = round(taps.corner.stop_out_ps * PS)
         self.lines = [f"0 start {START_PHASE} {START_PERIOD} {START_HIGH}", "0 count 0", "0 shift 0"]
         self.last = 0
         self.now = 0
@@ -124,6 +129,7 @@ class Plan:
         self.events = Counter()
         self.rejects = Counter()
         self.readouts = {}
+        self.losses_allowed = 0
 
     def command(self, time, text):
         if time < self.last:
@@ -158,23 +164,33 @@ class Plan:
             else:
                 self.bins[code] = min(self.bins[code] + 1, SATURATED)
                 self.code = code
-        self.checks += check
-        self.command(t_stop, f"stop {self.code if check else -1}")
+        self.checks += 2 * check
+        if check:
+            self.command(t_stop, f"stop {self.code} {self.before_last[2]}")
+        else:
+            self.command(t_stop, "stop -1 -1")
         self.last_stop = self.now = t_stop
         self.events[segment] += 1
         self.rejects[segment] += reject
         return code
 
     def readout(self, name, count_off, shift_on, in_flight=False, stops=()):
-        """Counting off, shifting on, sdo read, shifting off; stops may come during the read."""
+        """Counting off, shifting on, sdo read, shifting off; stops may come during the read.
+
+        The engine counts an event only if count_en is still high at the first clk edge after
+        its stop input (the macro's stop_out) rises, so an event in flight may be lost only where
+        count_en fell by that edge.
+        """
         self.command(self.last_stop + count_off, "count 0")
         start = self.last_stop + shift_on
         self.command(start, "shift 1")
         self.command(start, f"read {name} {READ_CYCLES}")
         self.counting = False
+        lost = in_flight and self.last_stop + count_off <= first_edge_after(self.last_stop + self.stop_out)
+        self.losses_allowed += lost
         self.readouts[name] = {
             "expected": (self.bins.copy(), self.reject, self.code),
-            "alternative": self.before_last if in_flight else None,
+            "alternative": self.before_last if lost else None,
         }
         end = start + (READ_CYCLES + 2) * CLOCK
         self.now = start
@@ -188,6 +204,11 @@ class Plan:
     def write(self, path):
         self.command(self.now, "end")
         Path(path).write_text("\n".join(self.lines) + "\n")
+
+
+def first_edge_after(time):
+    """The first rising clk edge strictly after time (fs)."""
+    return FIRST_CLOCK_RISE + ((time - FIRST_CLOCK_RISE) // CLOCK + 1) * CLOCK
 
 
 def even(values):
@@ -258,7 +279,7 @@ def parse_log(lines):
             readouts[fields[1]] = fields[2]
         elif len(fields) == 3 and fields[0] == "code_at":
             codes[fields[1]] = fields[2]
-        elif len(fields) == 2 and fields[0] in ("code_checks", "code_errors", "unknown_samples", "idle_ones"):
+        elif len(fields) == 2 and fields[0] in COUNTERS:
             counters[fields[0]] = int(fields[1])
     return readouts, codes, counters
 
@@ -304,11 +325,12 @@ def run_corner(folder, program, corner, failures):
     lines = icarus.run_bench(folder, f"engine_{corner.name}", program,
                              [f"tdc_params={params.name}", f"commands={commands.name}"])
     readouts, codes, counters = parse_log(lines)
-    missing = [name for name in ("code_checks", "code_errors", "unknown_samples", "idle_ones") if name not in counters]
+    missing = [name for name in COUNTERS if name not in counters]
     if missing:
         sys.exit(f"the {corner.name} run printed no {', '.join(missing)}")
 
     failures["code[4:0] after events"] += counters["code_errors"]
+    failures["code[4:0] changed before its window"] += counters["code_early_errors"]
     failures["code checks not made"] += abs(plan.checks - counters["code_checks"])
     failures["unknown sdo or code samples"] += counters["unknown_samples"]
     failures["sdo at 1 while not shifting"] += counters["idle_ones"]
@@ -338,6 +360,7 @@ def main():
         for segment, count in plan.events.items():
             print(f"events_{segment.replace(' ', '_').replace('-', '_')}_{corner.name} = {count}")
         print(f"rejects_period_{corner.name} = {plan.rejects['period']}")
+        print(f"flight_losses_allowed_{corner.name} = {plan.losses_allowed}")
         if errors[corner.name] is not None:
             print(f"dnl_error_{corner.name}_lsb = {errors[corner.name]:.4f}")
 

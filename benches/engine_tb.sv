@@ -4,7 +4,8 @@
 module engine_tb;
     localparam longint HALF_CLOCK = 5_000_000;
     localparam longint STOP_HIGH = 2_000_000;
-    localparam longint CODE_CHECK = 45_000_000;
+    localparam longint CODE_FROM = 30_200_000;
+    localparam longint CODE_BY = 40_600_000;
     localparam int     IDLE_CYCLES = 5;
 
     logic        clk = 1'b0;
@@ -42,34 +43,45 @@ module engine_tb;
         end
     end
 
-    // stop pulse and code check
-    // code[4:0] follows 30 ns to 40.3 ns after its stop, and the next stop, 40 ns later or more,
-    // moves it 30 ns after that at the soonest. So each check comes 45 ns after its stop, and
-    // checks queue up because they overlap the next stop.
-    int     expected_code = -1;
-    int     code_checks = 0, code_errors = 0;
+    // stop pulse and code checks
+    // code[4:0] must still hold the previous code at the start of the datasheet's window and
+    // the new one at its end. The next stop comes 40 ns later or more, so the checks of one stop
+    // come before those of the next, but they queue up because they overlap the next stop.
+    int     expected_code = -1, previous_code = -1;
+    int     code_checks = 0, code_errors = 0, code_early_errors = 0;
     int     check_codes[$];
     longint check_times[$];
+    bit     check_early[$];
     event   check_queued;
 
     always @(posedge stop) #(STOP_HIGH) stop = 1'b0;
 
     always @(posedge stop) if (expected_code >= 0) begin
+        check_codes.push_back(previous_code);
+        check_times.push_back($time + CODE_FROM);
+        check_early.push_back(1'b1);
         check_codes.push_back(expected_code);
-        check_times.push_back($time + CODE_CHECK);
+        check_times.push_back($time + CODE_BY);
+        check_early.push_back(1'b0);
         -> check_queued;
     end
 
     initial forever begin : check_code
         int expected;
+        bit early;
         if (check_times.size() == 0)
             @(check_queued);
         #(check_times[0] - $time);
         expected = check_codes.pop_front();
+        early = check_early.pop_front();
         void'(check_times.pop_front());
         code_checks++;
-        if (code !== 5'(expected))
-            code_errors++;
+        if (code !== 5'(expected)) begin
+            if (early)
+                code_early_errors++;
+            else
+                code_errors++;
+        end
     end
 
     // outputs on every falling clk edge once reset has been applied
@@ -106,7 +118,8 @@ module engine_tb;
     // command file, one "TIME_FS VERB [ARGUMENTS]" a line in time order
     //   start PHASE PERIOD HIGH   start train, all in fs
     //   reset V, count V, shift V
-    //   stop CODE                 code[4:0] must read CODE 45 ns later, unless CODE is -1
+    //   stop CODE PREVIOUS        code[4:0] reads PREVIOUS 30.2 ns later and CODE 40.6 ns later,
+    //                             unless CODE is -1
     //   read NAME CYCLES          sdo on CYCLES falling clk edges, printed with code[4:0]
     //   end
     initial begin : commands
@@ -140,8 +153,7 @@ module engine_tb;
                 status = $fscanf(fd, " %d", value) == 1;
                 shift_en = value[0];
             end else if (verb == "stop") begin
-                status = $fscanf(fd, " %d", value) == 1;
-                expected_code = value;
+                status = $fscanf(fd, " %d %d", expected_code, previous_code) == 2;
                 stop = 1'b1;
             end else if (verb == "read") begin
                 status = $fscanf(fd, " %s %d", name, value) == 2;
@@ -162,6 +174,7 @@ module engine_tb;
 
         $display("code_checks %0d", code_checks);
         $display("code_errors %0d", code_errors);
+        $display("code_early_errors %0d", code_early_errors);
         $display("unknown_samples %0d", unknown_samples);
         $display("idle_ones %0d", idle_ones);
         $display("bench done");

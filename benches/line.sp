@@ -28,39 +28,46 @@ Xline start_r
 + td cd en3 en3_b en4 en4_b vdd 0 tdc_delay_line
 
 * SAFF inputs on every tap, clocks low
-Xload0 ck_low t0 c0 q0 qb0 vdd 0 tdc_saff
-Xload1 ck_low t1 c1 q1 qb1 vdd 0 tdc_saff
-Xload2 ck_low t2 c2 q2 qb2 vdd 0 tdc_saff
-Xload3 ck_low t3 c3 q3 qb3 vdd 0 tdc_saff
-Xload4 ck_low t4 c4 q4 qb4 vdd 0 tdc_saff
-Xload5 ck_low t5 c5 q5 qb5 vdd 0 tdc_saff
-Xload6 ck_low t6 c6 q6 qb6 vdd 0 tdc_saff
-Xload7 ck_low t7 c7 q7 qb7 vdd 0 tdc_saff
-Xload8 ck_low t8 c8 q8 qb8 vdd 0 tdc_saff
-Xload9 ck_low t9 c9 q9 qb9 vdd 0 tdc_saff
-Xload10 ck_low t10 c10 q10 qb10 vdd 0 tdc_saff
-Xload11 ck_low t11 c11 q11 qb11 vdd 0 tdc_saff
-Xload12 ck_low t12 c12 q12 qb12 vdd 0 tdc_saff
-Xload13 ck_low t13 c13 q13 qb13 vdd 0 tdc_saff
-Xload14 ck_low t14 c14 q14 qb14 vdd 0 tdc_saff
-Xload15 ck_low t15 c15 q15 qb15 vdd 0 tdc_saff
-Xload16 ck_low t16 c16 q16 qb16 vdd 0 tdc_saff
-Xload17 ck_low t17 c17 q17 qb17 vdd 0 tdc_saff
-Xload18 ck_low t18 c18 q18 qb18 vdd 0 tdc_saff
-Xload19 ck_low t19 c19 q19 qb19 vdd 0 tdc_saff
-Xload20 ck_low t20 c20 q20 qb20 vdd 0 tdc_saff
-Xload21 ck_low t21 c21 q21 qb21 vdd 0 tdc_saff
-Xload22 ck_low t22 c22 q22 qb22 vdd 0 tdc_saff
-Xload23 ck_low t23 c23 q23 qb23 vdd 0 tdc_saff
-Xload24 ck_low t24 c24 q24 qb24 vdd 0 tdc_saff
-Xload25 ck_low t25 c25 q25 qb25 vdd 0 tdc_saff
-Xload26 ck_low t26 c26 q26 qb26 vdd 0 tdc_saff
-Xload27 ck_low t27 c27 q27 qb27 vdd 0 tdc_saff
-Xload28 ck_low t28 c28 q28 qb28 vdd 0 tdc_saff
-Xload29 ck_low t29 c29 q29 qb29 vdd 0 tdc_saff
-Xload30 ck_low t30 c30 q30 qb30 vdd 0 tdc_saff
-Xload31 ck_low t31 c31 q31 qb31 vdd 0 tdc_saff
-Xloadd ck_low td cd qd qbd vdd 0 tdc_saff
+* The sampler column is drawn apart from the line, so its input wiring is an estimate here.
+.subckt saff_load clk inp inn vdd vss
+Xsaff clk inp inn q qb vdd vss tdc_saff
+Cw_inp inp vss 0.5f $ sampler input wiring
+Cw_inn inn vss 0.5f $ sampler input wiring
+.ends saff_load
+
+Xload0 ck_low t0 c0 vdd 0 saff_load
+Xload1 ck_low t1 c1 vdd 0 saff_load
+Xload2 ck_low t2 c2 vdd 0 saff_load
+Xload3 ck_low t3 c3 vdd 0 saff_load
+Xload4 ck_low t4 c4 vdd 0 saff_load
+Xload5 ck_low t5 c5 vdd 0 saff_load
+Xload6 ck_low t6 c6 vdd 0 saff_load
+Xload7 ck_low t7 c7 vdd 0 saff_load
+Xload8 ck_low t8 c8 vdd 0 saff_load
+Xload9 ck_low t9 c9 vdd 0 saff_load
+Xload10 ck_low t10 c10 vdd 0 saff_load
+Xload11 ck_low t11 c11 vdd 0 saff_load
+Xload12 ck_low t12 c12 vdd 0 saff_load
+Xload13 ck_low t13 c13 vdd 0 saff_load
+Xload14 ck_low t14 c14 vdd 0 saff_load
+Xload15 ck_low t15 c15 vdd 0 saff_load
+Xload16 ck_low t16 c16 vdd 0 saff_load
+Xload17 ck_low t17 c17 vdd 0 saff_load
+Xload18 ck_low t18 c18 vdd 0 saff_load
+Xload19 ck_low t19 c19 vdd 0 saff_load
+Xload20 ck_low t20 c20 vdd 0 saff_load
+Xload21 ck_low t21 c21 vdd 0 saff_load
+Xload22 ck_low t22 c22 vdd 0 saff_load
+Xload23 ck_low t23 c23 vdd 0 saff_load
+Xload24 ck_low t24 c24 vdd 0 saff_load
+Xload25 ck_low t25 c25 vdd 0 saff_load
+Xload26 ck_low t26 c26 vdd 0 saff_load
+Xload27 ck_low t27 c27 vdd 0 saff_load
+Xload28 ck_low t28 c28 vdd 0 saff_load
+Xload29 ck_low t29 c29 vdd 0 saff_load
+Xload30 ck_low t30 c30 vdd 0 saff_load
+Xload31 ck_low t31 c31 vdd 0 saff_load
+Xloadd ck_low td cd vdd 0 saff_load
 
 .option method=trap reltol=1e-3 trtol=1
 .tran 10p 14n

@@ -6,7 +6,9 @@ sweep, the first two run at the loose settings and the last at the accurate ones
 comes after tap 31. The model's delays come from the last, its first-edge delays from the first,
 and the falling start edge from the second, so the run ends once q has settled. The stops step up
 by 1 ns (code 0, mid-scale, code 31), so every q bit rises once, and the last conversion times
-the SAFF clock to q. The model then runs in Icarus with its stop stepped by 1 ps over the full range.
+the SAFF clock to q. The line's input and every cell output are timed as well, for the part of the
+delays that no leg switches. The model then runs in Icarus with its stop stepped by 1 ps over the
+full range.
 """
 
 
@@ -22,7 +24,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from dnl import SAMPLING_DELAY  # noqa: E402
 from tdcmeas import icarus, linearity, probes, spice  # noqa: E402
-from tdcmeas.model import read_staircase, staircase_transitions, write_parameters  # noqa: E402
+from tdcmeas.model import read_staircase, staircase_transitions, unswitched_delay, write_parameters  # noqa: E402
 
 TAPS = probes.TAPS
 CONVERSIONS = 3
@@ -31,7 +33,7 @@ STOP_FIRST = -0.18e-9
 STOP_STEP = 1.0e-9
 # forced class as cls codes it, by the corner's detector class
 OVR_CODE = {"0": 0, "1": 2, "2": 3}
-PARENTS = ["tdc_core", "tdc_converter", "tdc_saff_array", "tdc_det_line"]
+PARENTS = ["tdc_core", "tdc_converter", "tdc_det_line"]
 SKEW_FIRST_PS, SKEW_LAST_PS, SKEW_STEP_PS = -200.0, 1900.0, 1.0
 
 
@@ -52,7 +54,8 @@ def deck(header, netlist, ovr_code):
     end = LEAD_IN + 0.1e-9 + (CONVERSIONS - 1) * 10e-9 + 3.6e-9
     mid_q = " ".join(f"q{bit}" for bit in range(TAPS))
     taps = " ".join(f"xcore.xconv.t{k} xcore.xconv.c{k}" for k in range(1, TAPS + 1))
-    leaves = " ".join(f"xcore.xconv.ck{leaf}" for leaf in range(8))
+    leaves = " ".join(f"xcore.xconv.xsampler.ck{leaf}" for leaf in range(8))
+    cells = " ".join(f"xcore.xconv.xline.tap{k}" for k in range(1, TAPS + 1))
     lines = [
         "anktdc model bench, three conversions with the class forced",
         f".include {header}",
@@ -67,7 +70,7 @@ def deck(header, netlist, ovr_code):
         f".tran 0.5n {end:.4e} 0 0.5n",
         ".control",
         "set num_threads=1",
-        f"save start_pin stop_pin stop_out half switch {mid_q} {taps} {leaves}",
+        f"save start_pin stop_pin stop_out half switch xcore.xconv.start_r {mid_q} {taps} {leaves} {cells}",
         "stop when v(switch) > 0",
         "run",
         "delete all",
@@ -83,6 +86,15 @@ def deck(header, netlist, ovr_code):
         "    meas tran t_down when v(start_pin)=$&mid fall=$&edge",
         "  end",
         "  meas tran t_off when v(stop_pin)=$&mid rise=$&edge",
+        "  * the line's input and each cell output, for the part of the delays that no leg switches",
+        "  meas tran t_in when v(xcore.xconv.start_r)=$&mid rise=1 from=$&t_on",
+        "  let line_in = t_in - t_on",
+        '  echo "probe line_in $&j $&line_in"',
+        "  if j < last",
+        "    meas tran t_in when v(xcore.xconv.start_r)=$&mid fall=1 from=$&t_down",
+        "    let line_in = t_in - t_down",
+        '    echo "probe line_in_fall $&j $&line_in"',
+        "  end",
         "  let k = 1",
         f"  while k < {TAPS + 1}",
         "    meas tran t_rise when v(xcore.xconv.t$&k)=v(xcore.xconv.c$&k) cross=1 from=$&t_on",
@@ -90,8 +102,16 @@ def deck(header, netlist, ovr_code):
         "    if j < last",
         "      meas tran t_fall when v(xcore.xconv.t$&k)=v(xcore.xconv.c$&k) cross=1 from=$&t_down",
         "    end",
+        "    meas tran t_cell when v(xcore.xconv.xline.tap$&k)=$&mid cross=1 from=$&t_on",
+        "    let cell = t_cell - t_on",
+        '    echo "probe cell $&j $&k $&cell"',
+        "    if j < last",
+        "      meas tran t_cell when v(xcore.xconv.xline.tap$&k)=$&mid cross=1 from=$&t_down",
+        "      let cell = t_cell - t_down",
+        '      echo "probe cell_fall $&j $&k $&cell"',
+        "    end",
         "    let leaf = floor((k - 1) / 4)",
-        "    meas tran t_clock when v(xcore.xconv.ck$&leaf)=$&mid rise=1 from=$&t_off",
+        "    meas tran t_clock when v(xcore.xconv.xsampler.ck$&leaf)=$&mid rise=1 from=$&t_off",
         "    let rise = t_rise - t_on",
         "    let fall = t_fall - t_down",
         "    let arrival = t_clock - t_off",
@@ -111,7 +131,7 @@ def deck(header, netlist, ovr_code):
         "      meas tran q_after find v(q$&bit) at=$&settled",
         "      if q_before < mid and q_after > mid",
         "        let leaf = floor(bit / 4)",
-        "        meas tran t_clock when v(xcore.xconv.ck$&leaf)=$&mid rise=1 from=$&t_off",
+        "        meas tran t_clock when v(xcore.xconv.xsampler.ck$&leaf)=$&mid rise=1 from=$&t_off",
         "        meas tran t_q when v(q$&bit)=$&mid rise=1 from=$&t_off",
         "        let q_delay = t_q - t_clock",
         '        echo "probe q_delay $&j $&bit $&q_delay"',
@@ -171,11 +191,20 @@ def main():
     # The nominal SAFF turns over this long after its clock; the dnl bench measures each SAFF's
     # offset from it under mismatch. The odd-even sampling step is not in the model.
     offset = np.full(TAPS, SAMPLING_DELAY[corner])
+    # Under a forced class only the cells scale. The start path and the tap buffers are held,
+    # each edge with its own conversion's line input and cell outputs.
+    line_in = probes.series(indexed, "line_in", [last, first])
+    line_in_fall = probes.series(indexed, "line_in_fall", [last - 1])
+    unswitched = [
+        unswitched_delay(line_in[0], rise, probes.series(indexed, "cell", keys(last))),
+        unswitched_delay(line_in_fall[0], fall, probes.series(indexed, "cell_fall", keys(last - 1))),
+        unswitched_delay(line_in[1], first_rise, probes.series(indexed, "cell", keys(first))),
+    ]
 
     parameters = folder / "model_params.txt"
     write_parameters(parameters, "benches/model.py from its whole-circuit run", int(corner_class),
                      scalars["stop_out"] * 1e12, float(q_delays.max()) * 1e12,
-                     np.array([rise, fall, first_rise, arrival, offset]) * 1e12)
+                     np.array([rise, fall, first_rise, arrival, offset]) * 1e12, np.array(unswitched) * 1e12)
     skews, codes = run_model(folder, parameters)
     transitions = staircase_transitions(skews, codes, SKEW_STEP_PS * 1e-12)
     circuit = rise - arrival - offset
@@ -192,6 +221,8 @@ def main():
     print(f"stop_skew_ps = {np.ptp(arrival) * 1e12:.3f}")
     print(f"q_delay_ps = {q_delays.max() * 1e12:.1f}")
     print(f"stop_out_delay_ps = {scalars['stop_out'] * 1e12:.1f}")
+    print(f"line_input_ps = {line_in[0] * 1e12:.1f}")
+    print(f"unswitched_ps = {unswitched[0] * 1e12:.1f}")
     print(f"lsb_falling_start_ps = {linearity.lsb(fall - arrival - offset) * 1e12:.3f}")
     print("model INL by transition, LSB: " + " ".join(f"{value:.3f}" for value in inl))
 

@@ -3,12 +3,14 @@
 
 module model_tb;
     logic start = 0, stop = 0, clk = 0, rst_n = 0;
+    logic ovr_en = 0;
+    logic [1:0] ovr_code = 2'b10;
     logic [30:0] q;
     logic [1:0] cls;
     logic stop_out;
 
     tdc_model dut (
-        .start(start), .stop(stop), .clk(clk), .rst_n(rst_n), .ovr_en(1'b0), .ovr_code(2'b10),
+        .start(start), .stop(stop), .clk(clk), .rst_n(rst_n), .ovr_en(ovr_en), .ovr_code(ovr_code),
         .q(q), .cls(cls), .stop_out(stop_out)
     );
 
@@ -35,12 +37,18 @@ module model_tb;
     initial begin
         real first, last, step;
         string path;
-        int fd, code, bubbles, steps;
+        int fd, code, bubbles, steps, forced;
         bit bubble;
 
         if (!($value$plusargs("first=%f", first) && $value$plusargs("last=%f", last)
               && $value$plusargs("step=%f", step) && $value$plusargs("out=%s", path)))
             $fatal(1, "model_tb: needs +first= +last= +step= (ps) and +out=FILE");
+        if ($value$plusargs("ovr_code=%d", forced)) begin
+            if (forced < 0 || forced > 3)
+                $fatal(1, "model_tb: +ovr_code=%0d is not a class code", forced);
+            ovr_en = 1;
+            ovr_code = 2'(forced);
+        end
         fd = $fopen(path, "w");
         if (fd == 0)
             $fatal(1, "model_tb: cannot write %s", path);

@@ -4,6 +4,7 @@ anktdc SAFF hold after a 0 decision with swapped inputs
 * SAFF 1 sits on a rising tap (odd, inp = t), SAFF 2 on a falling tap (even, inp = c).
 
 .include ../cells/tdc_tap_buffer.spice
+.include ../cells/tdc_saff.spice
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}

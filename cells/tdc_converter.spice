@@ -1,4 +1,4 @@
-* anktdc converter: start and stop paths, delay line, stop tree and SAFF column
+* anktdc converter: start path and delay line, and the sampler column above it
 
 .subckt tdc_converter start stop en3 en3_b en4 en4_b
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
@@ -15,21 +15,15 @@ Xline start_r
 + t24 c24 t25 c25 t26 c26 t27 c27 t28 c28 t29 c29 t30 c30 t31 c31
 + td cd en3 en3_b en4 en4_b vdd vss tdc_delay_line
 
-* stop path
-Xbuf_stop stop stop_i vdd vss tdc_inbuf
-Xtree stop_i ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stop_out vdd vss tdc_stop_tree
-Xarray vdd vss
-+ t1 c1 t2 c2 t3 c3 t4 c4 t5 c5 t6 c6 t7 c7 t8 c8
-+ t9 c9 t10 c10 t11 c11 t12 c12 t13 c13 t14 c14 t15 c15 t16 c16
-+ t17 c17 t18 c18 t19 c19 t20 c20 t21 c21 t22 c22 t23 c23 t24 c24
-+ t25 c25 t26 c26 t27 c27 t28 c28 t29 c29 t30 c30 t31 c31
-+ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
+* stop path: input buffer, tree and SAFF column, drawn over the line
+Xsampler vdd vss stop stop_out
++ t0 c0 t1 c1 t2 c2 t3 c3 t4 c4 t5 c5 t6 c6 t7 c7
++ t8 c8 t9 c9 t10 c10 t11 c11 t12 c12 t13 c13 t14 c14 t15 c15
++ t16 c16 t17 c17 t18 c18 t19 c19 t20 c20 t21 c21 t22 c22 t23 c23
++ t24 c24 t25 c25 t26 c26 t27 c27 t28 c28 t29 c29 t30 c30 t31 c31
++ td cd
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30
-+ tdc_saff_array
-
-* end loads on tap 0 and the far dummy, held in precharge
-Xend0 vss t0 c0 end0_q end0_qb vdd vss tdc_saff
-Xendd vss td cd endd_q endd_qb vdd vss tdc_saff
++ tdc_sampler
 
 .ends tdc_converter

@@ -1,4 +1,6 @@
 * sense-amplifier flip-flop, StrongARM latch and NAND SR latch
+* Mirror-symmetric about its inputs. The input wiring is drawn in the sampler column, so a
+* bench that places a lone SAFF adds its own wire estimate.
 
 .subckt tdc_saff clk inp inn q qb vdd vss
 
@@ -6,8 +8,6 @@
 XMN0 tail clk vss vss sg13_lv_nmos w=3u l=0.13u $ fast tail pull-down after the clock
 XMN1 dp inp tail vss sg13_lv_nmos w=1u l=0.13u $ about 1.5 fF gate for the tap buffer
 XMN2 dn inn tail vss sg13_lv_nmos w=1u l=0.13u $ about 1.5 fF gate for the tap buffer
-Cw_inp inp vss 0.5f $ wire estimate, line to SAFF column
-Cw_inn inn vss 0.5f $ wire estimate, line to SAFF column
 
 * Ties dp to dn after a decision. Once the inputs swap with the clock still high, the
 * low output would otherwise float on an off input transistor and leak towards a flip.

@@ -371,3 +371,77 @@ another.
        timed from the macro's tree, 10 ps off the copy's, and is now timed
        from the copy's nominal leaf delay (design notes). CI's run is in
        the README.
+
+Review of the landed model, engine and datasheet
+------------------------------------------------
+
+Cases found by reading the landed model, engine, benches and datasheet, and
+by a testbench outside the project that drove the engine with random
+events, enable changes and resets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR26
+     - The engine counts an event only if count_en is high at the first clk
+       edge after its stop, the datasheet gave no wait before count_en
+       falls, and the engine bench took the lost last event at every
+       in-flight delay from 1.3 ns to 34.6 ns.
+     - medium
+     - The datasheet waits 20 ns after the last stop. The bench accepts the
+       loss only where count_en fell by the first clk edge after stop_out.
+     - ``engine`` (Icarus): 0 failures, the loss allowed in two read-outs of
+       each delay set. A copy that also needs count_en at the second edge
+       gives 10 failures, and 0 with the old acceptance.
+   * - DR27
+     - Under a forced class the model scaled the delays about tap 1, so the
+       first transition sat +0.648 LSB off at fast and -0.427 LSB at slow.
+     - medium
+     - The model scales from the line's input and holds the unswitched part,
+       the start path and the mean tap buffer delay, which the model bench
+       probes and writes for the rising, falling and first edges.
+       Holding only the start path left -0.601 LSB at fast.
+     - ``python3 -m tdcmeas.model`` on a ``model`` run and the
+       ``sweep_forced`` run at the same corner (first transition within
+       0.1 LSB): -0.020 LSB at fast and +0.008 LSB at slow on the 652e94d
+       netlists (extracted line, then the model), and
+       ``tests/test_model_forced.py``.
+   * - DR28
+     - cls was called valid 3.5 cycles after release, but en4 settles 2.66 ns
+       after the capture edge at slow.
+     - low
+     - The datasheet gives 4.0 cycles for cls and the legs, and the model
+       switches both on the fourth rising edge.
+     - ``detector`` settle figures in the datasheet,
+       ``tests/test_model_forced.py`` (cls at 3.6, 3.99 and 4.01 cycles),
+       and ``engine``, which waits 12 cycles.
+   * - DR29
+     - The code[4:0] window came from the bench's 310 ps stop_out delay, not
+       the macro's 540.3 ps at slow, and no check fell inside it.
+     - low
+     - The window is 30.2 ns to 40.6 ns after stop. The bench's slow delay
+       set uses 540.3 ps.
+     - ``engine`` (Icarus): the previous code at 30.2 ns and the new one at
+       40.6 ns after every counted event, 0 failures.
+   * - DR30
+     - With rst_n low from time zero the stop-domain toggle is never reset
+       in RTL simulation and no event counts.
+     - low
+     - The datasheet asks for rst_n driven low from an unknown or high level,
+       or one stop pulse during reset. Silicon resets on the level, and the
+       engine is unchanged.
+     - ``reset`` (Icarus): ``unknown_outputs`` 0 and ``events_missed`` 0
+       with rst_n falling from 1 or from X or with a stop pulse, and case
+       ``no_edge`` counting 0 of 10.
+   * - DR37
+     - A read-out paused by lowering shift_en loses bits.
+     - low
+     - The datasheet keeps shift_en high for the start bit and all 528 bits
+       and says that a paused read-out is lost.
+     - Reading. The ``engine`` bench's read-outs run whole.

@@ -1,9 +1,12 @@
 """Draws a GDS cell to a PNG with the kit's layer colours, as panels stacked top to bottom.
 
-    $PYTHON_EXE layout/plot_layout.py GDS PNG [--width 1200] [--cell NAME] [--panel x1,y1,x2,y2 ...]
+    $PYTHON_EXE layout/plot_layout.py GDS PNG [--width 1200] [--cell NAME] [--place GDS2:dx,dy ...]
+        [--panel x1,y1,x2,y2 ...]
 
 Each --panel is a window drawn at the full width: x1,y1,x2,y2 in um, f1:f2 for a part of the cell's
-width (fractions, whole height), or all (the default; drawn without labels). Needs the klayout Python module (the kit's
+width (fractions, whole height), or all (the default; drawn without labels). Each --place adds the
+top cell of another GDS at dx,dy um, beside the first cell in a new top cell (for a block drawn over
+another, such as the sampler column over the delay line). Needs the klayout Python module (the kit's
 $PYTHON_EXE has it).
 """
 
@@ -24,6 +27,8 @@ def main():
     parser.add_argument("--width", type=int, default=1200, help="image width in pixels")
     parser.add_argument("--cell", help="cell to draw; default the top cell")
     parser.add_argument("--panel", action="append", default=[], help="x1,y1,x2,y2 in um, f1:f2, or all")
+    parser.add_argument("--place", action="append", default=[], metavar="GDS:DX,DY",
+                        help="another GDS's top cell placed at dx,dy um beside the first cell")
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -38,6 +43,20 @@ def main():
     cell = layout.cell(args.cell) if args.cell else layout.top_cell()
     if cell is None:
         sys.exit(f"no cell {args.cell} in {args.gds}")
+    if args.place:
+        # a new top cell holding the first cell and the placed ones; copy_tree brings each other
+        # layout's hierarchy along as new cells
+        combined = layout.create_cell(cell.name + "_with_placed")
+        combined.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
+        for spec in args.place:
+            path, offset = spec.rsplit(":", 1)
+            dx, dy = (float(v) for v in offset.split(","))
+            other = db.Layout()
+            other.read(path)
+            copy = layout.create_cell(other.top_cell().name)
+            copy.copy_tree(other.top_cell())
+            combined.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(dx, dy)))
+        cell = combined
     view.select_cell(cell.cell_index(), index)
     view.max_hier()
 

@@ -4,7 +4,8 @@
 // after the pin falls; SAFF k samples its tap offset_k after its clock, which comes arrival_k
 // after the stop pin. So SAFF k reads 1 when t_rise + rise_k <= t_sample_k < t_fall + fall_k,
 // and transition k in stop-minus-start skew is T_k = rise_k - arrival_k - offset_k. The delays
-// are those of the file's class; another class scales each cell's share by its leg ratio.
+// are those of the file's class. Another class scales what the legs switch by the leg ratio and
+// holds the unswitched part (input buffer, start replica and tap buffer) as the file gives it.
 `timescale 1ps / 1fs
 
 module tdc_model (
@@ -24,6 +25,7 @@ module tdc_model (
     // parameters from the file
     real rise[1:TAPS], fall[1:TAPS], first_rise[1:TAPS], arrival[1:TAPS], offset[1:TAPS];
     real leg_ratio_2, leg_ratio_4, stop_out_delay, q_delay;
+    real unswitched_rise, unswitched_fall, unswitched_first;
     int  file_class;
 
     // edge times
@@ -63,8 +65,8 @@ module tdc_model (
         return to_three * from_three;
     endfunction
 
-    function automatic real scaled(input real delay, input real first_tap, input real scale);
-        return first_tap + (delay - first_tap) * scale;
+    function automatic real scaled(input real delay, input real unswitched, input real scale);
+        return unswitched + (delay - unswitched) * scale;
     endfunction
 
     // parameter file
@@ -74,6 +76,7 @@ module tdc_model (
         bit given[1:TAPS];
         real rising, falling, first, arriving, sampling;
         bit have_class, have_ratio_2, have_ratio_4, have_stop_out, have_q;
+        bit have_rise, have_fall, have_first;
 
         if (!$value$plusargs("tdc_params=%s", path))
             $fatal(1, "tdc_model: no +tdc_params=FILE");
@@ -109,6 +112,18 @@ module tdc_model (
                 status = $fscanf(fd, " %f", q_delay);
                 have_q = status == 1 && q_delay > 0.0;
             end
+            else if (key == "unswitched_rise_ps") begin
+                status = $fscanf(fd, " %f", unswitched_rise);
+                have_rise = status == 1 && unswitched_rise > 0.0;
+            end
+            else if (key == "unswitched_fall_ps") begin
+                status = $fscanf(fd, " %f", unswitched_fall);
+                have_fall = status == 1 && unswitched_fall > 0.0;
+            end
+            else if (key == "unswitched_first_rise_ps") begin
+                status = $fscanf(fd, " %f", unswitched_first);
+                have_first = status == 1 && unswitched_first > 0.0;
+            end
             else if (key == "tap") begin
                 status = $fscanf(fd, " %d", tap);
                 if (status != 1 || tap < 1 || tap > TAPS || given[tap])
@@ -128,23 +143,31 @@ module tdc_model (
                 $fatal(1, "tdc_model: unknown key %s in %s", key, path);
         end
         $fclose(fd);
-        if (!(have_class && have_ratio_2 && have_ratio_4 && have_stop_out && have_q) || seen != TAPS)
+        if (!(have_class && have_ratio_2 && have_ratio_4 && have_stop_out && have_q
+              && have_rise && have_fall && have_first) || seen != TAPS)
             $fatal(1, "tdc_model: %s lacks a key or has %0d of %0d taps", path, seen, TAPS);
+        if (!(unswitched_rise < rise[1] && unswitched_fall < fall[1] && unswitched_first < first_rise[1]))
+            $fatal(1, "tdc_model: an unswitched delay in %s reaches past tap 1", path);
         for (tap = 2; tap <= TAPS; tap++)
             if (!(rise[tap] > rise[tap - 1] && fall[tap] > fall[tap - 1] && first_rise[tap] > first_rise[tap - 1]))
                 $fatal(1, "tdc_model: tap delays must grow along the line (tap %0d)", tap);
     end
 
-    // class: typical in reset, the corner's class on the falling edge after the third rising
+    // class: typical in reset, the corner's class on the fourth rising edge
+    // The detector captures at 3.5 cycles, but the legs settle up to 2.7 ns later, so the model
+    // switches cls and the delays together at 4.0 cycles.
     int edges;
 
     always @(posedge clk or negedge rst_n)
-        if (!rst_n) edges <= 0;
-        else if (edges < 3) edges <= edges + 1;
-
-    always @(negedge clk or negedge rst_n)
-        if (!rst_n) captured <= TYPICAL;
-        else if (edges == 3) captured <= code_of(file_class);
+        if (!rst_n) begin
+            edges <= 0;
+            captured <= TYPICAL;
+        end
+        else if (edges < 4) begin
+            edges <= edges + 1;
+            if (edges == 3)
+                captured <= code_of(file_class);
+        end
 
     assign cls = ovr_en ? ovr_code : captured;
 
@@ -188,10 +211,10 @@ module tdc_model (
                 latest = arrival[k];
             t_sample = t_stop + arrival[k] + offset[k];
             if (first_edge)
-                reached = t_rise + scaled(first_rise[k], first_rise[1], scale);
+                reached = t_rise + scaled(first_rise[k], unswitched_first, scale);
             else
-                reached = t_rise + scaled(rise[k], rise[1], scale);
-            left = t_fall + scaled(fall[k], fall[1], scale);
+                reached = t_rise + scaled(rise[k], unswitched_rise, scale);
+            left = t_fall + scaled(fall[k], unswitched_fall, scale);
             decided[k - 1] = risen && reached <= t_sample && !(fallen_since && left <= t_sample);
         end
         q <= #(latest + q_delay) decided;

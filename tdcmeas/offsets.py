@@ -85,6 +85,14 @@ def staircase_thresholds(q_levels, levels, high):
     return np.array(thresholds)
 
 
+def outside(thresholds, low, high):
+    """How many thresholds lie below low or above high."""
+    values = np.asarray(thresholds, dtype=float)
+    if low >= high or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("thresholds garbled or an empty range")
+    return int(np.sum((values < low) | (values > high)))
+
+
 def measured_thresholds(q_levels, lead_levels, high):
     """Thresholds as staircase_thresholds gives them, each SAFF on the leads measured at its own
     pins in each step (a row a SAFF) in place of one staircase for all."""

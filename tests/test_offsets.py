@@ -180,3 +180,15 @@ def test_staircase_probe_missing_fails():
         offsets.staircase_probes(probe_table(4), 5)
     with pytest.raises(MeasurementError):
         offsets.staircase_probes({})
+
+
+def test_thresholds_outside_a_range_are_counted():
+    assert offsets.outside([-12e-12, -9e-12, 0.0, 15e-12, 16e-12], -11e-12, 15e-12) == 2
+    assert offsets.outside([16e-12, -12e-12], -11e-12, 15e-12) == 2
+    assert offsets.outside([-11e-12, 15e-12], -11e-12, 15e-12) == 0
+
+
+@pytest.mark.parametrize("values, low, high", [([], -1, 1), ([0.0, float("nan")], -1, 1), ([0.0], 1, -1)])
+def test_garbled_thresholds_or_range_fail(values, low, high):
+    with pytest.raises(MeasurementError):
+        offsets.outside(values, low, high)

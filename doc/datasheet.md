@@ -30,7 +30,7 @@ The analog macro is the subcircuit `tdc_core`. Every input is a full-swing CMOS 
 | ovr_en | in, static | 1 forces the class to ovr_code. |
 | ovr_code[1:0] | in, static | Forced class, coded as cls. |
 | q[30:0] | out | Thermometer code. q[k] is 1 when the start edge had passed tap k+1 at the stop edge. Valid 1.0 ns after stop rises, until the next stop rises. |
-| cls[1:0] | out | Detector class: 11 slow, 10 typical, 00 fast. 01 is invalid and drives like typical. Valid 3.5 clock cycles after reset is released. |
+| cls[1:0] | out | Detector class: 11 slow, 10 typical, 00 fast. 01 is invalid and drives like typical. Valid, with the legs switched to it, 4.0 clock cycles after reset is released. |
 | stop_out | out | Buffered stop from the stop tree's 32nd leaf, for the engine. |
 | vdd, vss | supply | 1.08 V to 1.32 V core supply. |
 
@@ -40,12 +40,19 @@ The code-density engine is the module `tdc_cde`. It sits beside the macro on the
 |---|---|---|
 | clk | in | The macro's 100 MHz clock. |
 | rst_n | in | Active low, asserted asynchronously and released synchronously. Clears the bins, the reject count, code and sdo. |
-| q[30:0] | in | The macro's q. It is registered 20 ns to 30 ns after each stop. |
+| q[30:0] | in | The macro's q. It is registered 20 ns to 30 ns after stop_out rises, 20.2 ns to 30.6 ns after stop. |
 | stop | in | The macro's stop_out. Each rising edge marks one conversion. |
-| count_en | in, static | 1 counts each conversion into its bin. Synchronised by two flip-flops. |
-| shift_en | in, static | 1 with count_en at 0 shifts the bins out on sdo, one bit a clock. Synchronised by two flip-flops. |
+| count_en | in, static | 1 counts each conversion into its bin. Synchronised by two flip-flops. A conversion counts if count_en is high at the first clk edge after its stop_out rises. |
+| shift_en | in, static | 1 with count_en at 0 shifts the bins out on sdo, one bit a clock. Synchronised by two flip-flops. Held high for the start bit and all 528 bits that follow. |
 | sdo | out | 0 until shifting starts, then one start bit at 1, then bins 0 to 31 and the reject count, 16 bits each, most significant bit first. |
-| code[4:0] | out | Binary code of the last counted conversion. It changes 30 ns to 40.3 ns after that conversion's stop, and the engine bench reads it 45 ns after. Rejects leave it unchanged. |
+| code[4:0] | out | Binary code of the last counted conversion. It changes 30 ns to 40 ns after stop_out rises, 30.2 ns to 40.6 ns after that conversion's stop. Rejects leave it unchanged. |
+
+The class is captured 3.5 cycles after release, but the legs follow later: en4 settles 2.66 ns
+after the capture edge at slow and en3 1.33 ns after it at fast (`detector`, CI, schematic), so
+cls and the legs are given together at 4.0 cycles. The engine's windows for q and code[4:0] follow
+from its clock and the macro's stop_out delay, which runs from 234.0 ps at fast to 540.3 ps at
+slow (`model`, CI, extracted line). The engine sees a conversion at the first clk edge after
+stop_out rises, registers q two clocks later and updates code[4:0] on the clock after that.
 
 ## Transfer curve
 
@@ -132,30 +139,56 @@ is inside the window, and it counts how often each code comes up. A code's share
 over the mean share of codes 1 to 30 is its width in LSB, so DNL_k = H_k / mean(H_1..H_30) - 1.
 
 1. Hold rst_n low for at least five clock cycles and release it 1 ns after a rising clk edge. The
-   class is valid 3.5 cycles later, and the bench waits 12.
+   class is valid 4.0 cycles later, and the bench waits 12.
 2. Raise count_en at least five cycles before the first stop that should count.
 3. Run start at 100 MHz and place stop from -0.1 ns to 1.8 ns after each start edge it belongs to,
    high for 2 ns, with stop edges at least 40 ns apart, so q is settled when the engine registers
    it. Send 65,536 events. At a 38 ps LSB each code then gets about 1,300 events, which leaves a
    DNL error of about 0.03 LSB rms a code.
-4. Lower count_en, then raise shift_en. The engine finishes an increment in flight before it
-   shifts, so shift_en may rise at any phase of clk.
+4. Wait at least 20 ns (two clocks) after the last stop, then lower count_en and raise shift_en.
+   The last conversion counts only if count_en is still high at the first clk edge after its
+   stop_out, which comes up to 10.6 ns after stop, so a count_en lowered sooner can lose it. The
+   engine finishes an increment in flight before it shifts, so shift_en may rise at any phase of
+   clk.
 5. Sample sdo once a clock. It stays 0 until the start bit, which comes 2 or 3 clocks after
    shift_en rises, and then sends 528 bits: bins 0 to 31 and the reject count, 16 bits each, most
-   significant bit first. A full read-out leaves every bin at zero.
+   significant bit first. Keep shift_en high until the last of them has been sampled. A full
+   read-out leaves every bin at zero.
 6. Lower shift_en, and sdo goes back to 0.
+
+A read-out paused by lowering shift_en is lost. The chain goes on shifting for the clocks that
+shift_en takes to pass its synchroniser, and when shift_en rises again a new start bit is sent
+ahead of whatever the chain then holds, so bits are missing and the bins no longer hold their
+counts. Reset the engine and count again.
 
 A code whose q[0] is 0 while another bit is 1 comes from a stop after start fell, with the falling
 edge still in the line. The engine counts it in the reject count, not in a bin. Bins and the reject
 count saturate at 65,535.
 
 The `engine` bench runs the engine around the macro model in Icarus with two delay sets that it
-writes itself: a typical one (37.6 ps LSB, first transition at 1.2 LSB) and one at the slow bound
-(54 ps LSB, first transition at 2 LSB, so code 31 starts at 1.728 ns), each with a known DNL of up
-to about ±0.3 LSB. With 65,536 events a set, the histogram's DNL lies within 0.0586 and
-0.0628 LSB of the programmed one (the specification allows 0.1 LSB). Events across the whole
-start period, read-outs with an event in flight and a bin and the reject count driven past full
-scale gave 0 failures, and no output is unknown after reset (`reset`). Both are CI runs.
+writes itself: a typical one (37.6 ps LSB, first transition at 1.2 LSB, stop_out 310 ps after
+stop) and one at the slow bound (54 ps LSB, first transition at 2 LSB, so code 31 starts at
+1.728 ns, and the macro's slowest stop_out delay of 540.3 ps), each with a known DNL of up to about
+±0.3 LSB. With 65,536 events a set, the histogram's DNL lies within 0.0586 and 0.0628 LSB of the
+programmed one (the specification allows 0.1 LSB). After every counted event the bench reads
+code[4:0] at 30.2 ns, where it must still hold the previous code, and at 40.6 ns, where it must
+hold the new one. Ten read-outs a set start with the last event in flight, count_en falling
+1.3 ns to 34.6 ns after its stop. The bench accepts that event as lost only where count_en fell by
+the first clk edge after its stop_out, which was so in two read-outs of each set. Events across
+the whole start period, these read-outs and a bin and the reject count driven past full scale gave
+0 failures. These figures come from `signoff sim signoff/anktdc.toml engine` on the bench as it
+stands (Icarus).
+
+The `reset` bench resets the engine in four ways and then counts ten events into bin 7 and reads
+them out. With rst_n falling from 1 or from an unknown level, or low from time zero with one stop
+pulse during reset, no output is unknown after reset and all ten events are counted (figures
+`unknown_outputs` 0 and `events_missed` 0, `signoff sim signoff/anktdc.toml reset`, Icarus).
+
+An rst_n that is low from time zero has no falling edge in RTL simulation, so the flip-flop that
+stop toggles for each conversion is never reset. It stays unknown, toggles from unknown to
+unknown, and the engine counts none of the events (case `no_edge` of the `reset` bench, 0 of 10).
+Silicon is not affected, because the reset acts on its level. In simulation, drive rst_n low from
+an unknown or high level, or pulse stop once while rst_n is low.
 
 The engine goes through the stock OpenROAD flow on `sg13g2_stdcell` at 100 MHz (`flow`, CI, timed on
 the routed netlist with the flow's own extracted wiring). It
@@ -170,9 +203,18 @@ switches rise_k after the start pin rises and again fall_k after it falls, and S
 tap offset_k after its clock, which comes arrival_k after the stop pin. So transition k in
 stop-minus-start skew is T_k = rise_k - arrival_k - offset_k, and a stop after start fell, with the
 falling edge still in the line, gives a reject code. The class is typical during reset and the
-corner's 3.5 cycles after release, or ovr_code under ovr_en. Another class than the file's scales
-each cell's share of the delays by the leg ratio (1.420 for 2 legs and 0.779 for 4 against 3,
-from the CI sweeps).
+corner's from 4.0 cycles after release, when the legs have settled, or ovr_code under ovr_en.
+Another class than the file's scales the part of each delay that the legs switch by the leg ratio
+(1.420 for 2 legs and 0.779 for 4 against 3, from the CI sweeps) and holds the rest, which is the
+start pin to the line's input (input buffer and start replica) plus the mean tap buffer delay. The
+file gives that unswitched part for the rising, falling and first edges.
+
+With the class forced to typical, the model's first transition lies -0.020 LSB from that of
+`sweep_forced` at fast and +0.008 LSB at slow, where scaling from tap 1 gave +0.648 and -0.427 LSB
+and holding only the input buffer and start replica gave -0.601 LSB at fast. These come from the
+`model` bench as it stands, run on the netlists of the CI at 652e94d, against that CI's
+`sweep_forced` runs (extracted line, then the model), compared by
+`python3 -m tdcmeas.model MODEL_RUN FORCED_RUN`.
 
 The `model` bench writes the parameters at each corner from a short whole-circuit run (extracted
 line) with the class forced to the corner's: three conversions 10 ns apart, the first two at the

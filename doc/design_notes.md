@@ -450,3 +450,36 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   plan's 2,000, most of them the next-state logic of the 33 counters and the 33-to-1 read mux. The
   longest path at the slow corner (registered q, ones count, bin select, saturating increment, bin
   write) takes about 8.8 ns of the 10 ns clock.
+- **Under a forced class the model held tap 1 where the file's class put it.** It scaled each
+  delay about tap 1, but cells 0 and 1 ahead of tap 1 are leg-switched like the rest, so with the
+  fast file and the class forced to typical the first transition came +0.648 LSB late against
+  `sweep_forced`, and -0.427 LSB early at slow. Scaling from the line's input with only the input
+  buffer and start replica held was no better, -0.601 LSB at fast, because the tap buffers do not
+  scale with the legs. On the schematic chain (`chain` with the line's input and cell outputs
+  probed, 2 legs to 3 at fast) the three choices put tap 1 +0.71, -0.58 and -0.03 LSB off when the
+  tap buffer is held as well. Fix: the model bench probes the line's input (`start_r`) and every
+  cell output at mid-supply, and the file holds the start path plus the mean tap buffer delay for
+  the rising, falling and first edges. The model scales only what is left: -0.020 LSB at fast and
+  +0.008 LSB at slow (the model bench as it stands on the 652e94d netlists, against that CI's
+  `sweep_forced`, extracted line, then the model).
+- **The model switched the class at 3.5 cycles, before the legs.** The capture edge is at 3.5
+  cycles, but en4 settles 2.66 ns later at slow. Fix: the model changes cls and its delays together
+  on the fourth rising edge after release.
+- **The engine bench accepted a lost last event at every in-flight delay.** Its ten read-outs lower
+  count_en 1.3 ns to 34.6 ns after the last stop, and each took the lost event as well as the
+  counted one, so an engine that also required count_en at the second clk edge passed with
+  0 failures. Fix: the loss is accepted only where count_en fell by the first clk edge after the
+  stop reaches the engine, which is stop_out, not the stop pin. That copy now gives 10 failures, and
+  the datasheet waits 20 ns after the last stop before count_en falls.
+- **The code[4:0] window came from the bench's stop_out delay.** The datasheet's 30 ns to 40.3 ns
+  used the engine bench's 310 ps, but the macro's stop_out trails stop by up to 540.3 ps at slow,
+  and the bench checked code 45 ns after stop, after the window had closed. Fix: the slow delay set uses
+  540.3 ps, and the bench checks the previous code at 30.2 ns and the new one at 40.6 ns.
+- **rst_n low from time zero left the stop-domain toggle unknown.** In RTL simulation an
+  asynchronous reset acts on the falling edge only, and a reset that is low from time zero has
+  none, so the toggle clocked by stop stays unknown and ten events count none. Silicon resets on
+  the level and is not affected. An RTL fix would need a simulation-only initial value, which would
+  also hide a real power-up unknown, so the engine is unchanged. Fix: the datasheet asks for rst_n
+  driven low from an unknown or high level, or one stop pulse during reset, and the reset bench runs
+  both. Note that in Icarus an assignment at time zero in an initial block is an edge, so the
+  bench's case without one declares rst_n low instead.
