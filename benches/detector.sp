@@ -48,10 +48,16 @@ Xload_cls0 load0 load0_n clk cls0 rst_n vdd 0 sg13g2_dfrbp_1
 * a fifth of the run; source stepping finds a point in fewer iterations.
 * Each device of an RC stage holds a few femtocoulombs, below the default chgtol of 10 fC, so the
 * truncation check judged them by chgtol and tap 29 read 2.5 % to 3.1 % late against a 10 ps step.
-* A 2 fC chgtol keeps it within 0.5 % at the named corners. It is set from just before edge 2,
-* where the precharge lets go of the line, until tap 29 has crossed at slow. After that only logic
-* levels are read, so the run ends at the default chgtol. The default trtol of 7 there stopped two
-* mismatch runs on a time step too small.
+* A 2 fC chgtol keeps it within 0.5 % at the named corners. It is needed while the precharge lets
+* go of the line after edge 2, since that charge sets where the RC nodes start, and again from just
+* before launch until tap 29 has crossed and the class has been captured. Loose settings over the
+* precharge release read tap 29 0.9 % early at fast.
+* The counting edges and the idle line in between run at reltol 5e-3, which saves about a tenth of
+* the Newton iterations. With reltol 1e-2 and trtol 7 there, one mismatch run stopped on a time step
+* too small, and trtol 7 after the window stopped two, so edge 4 keeps the deck's settings.
+* The capture gate's latch leaves the operating point undecided in some mismatch samples and
+* settles just before edge 0 reaches it. Reset and edge 0 keep the deck's settings, so it settles
+* as before.
 * Sparse, not KLU: with KLU, source stepping failed on a mismatch sample's operating point and
 * only the transient fallback found one. KLU after dynamic gmin stepping converged on every run
 * but took as long.
@@ -61,14 +67,38 @@ Xload_cls0 load0 load0_n clk cls0 rst_n vdd 0 sg13g2_dfrbp_1
 set num_threads=1
 save cls1 cls0 launch tap24 tap29 half expected xsequencer.capture_clk en3 en3_b en4 en4_b
 
-* tight charge tolerance while the line runs
-stop when time > 24.5n
+* reset and edge 0
+stop when time > 5.5n
 run
 delete all
-option chgtol=2e-15
+
+* counting edges 1 and 2
+option reltol=5e-3
+stop when time > 24.5n
+resume
+delete all
+
+* precharge release
+option reltol=1e-3 chgtol=2e-15
+stop when time > 26.5n
+resume
+delete all
+
+* idle line until launch
+option reltol=5e-3 chgtol=1e-14
+stop when time > 34.5n
+resume
+delete all
+
+* launch, capture and tap 29
+let mid = v(half)[0]
+option reltol=1e-3 chgtol=2e-15
+stop when time > 41.5n when v(tap29) > $&mid
 stop when time > 44.5n
 resume
 delete all
+
+* edge 4 and the held class
 option chgtol=1e-14
 resume
 

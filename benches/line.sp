@@ -31,8 +31,8 @@ Xline start_r
 * The sampler column is drawn apart from the line, so its input wiring is an estimate here.
 .subckt saff_load clk inp inn vdd vss
 Xsaff clk inp inn q qb vdd vss tdc_saff
-Cw_inp inp vss 0.5f $ sampler input wiring
-Cw_inn inn vss 0.5f $ sampler input wiring
+Cw_inp inp vss 0.48f $ sampler input wiring, as extracted
+Cw_inn inn vss 0.48f $ sampler input wiring, as extracted
 .ends saff_load
 
 Xload0 ck_low t0 c0 vdd 0 saff_load

@@ -178,6 +178,35 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   source stepping and read the same class and taps. The singular matrix shows at internal nodes of
   the PSP devices during the stepping. Fix: the detector and dnl decks select Sparse in their own
   option lines. The whole-circuit decks without mismatch keep KLU.
+- **Looser tolerances in the detector bench stopped runs and moved tap 29.** To cut the bench's
+  CPU time we ran the parts of the transient that only step the counter at looser settings. With
+  reltol 1e-2 and trtol 7 over edges 1 and 2 and the idle line before launch, one of the 120
+  mismatch runs (slow, sample 5) stopped on a time step too small at 15.6 ns in the clock driver.
+  The `resume` after it started the transient again from the operating point, so the run printed
+  a class error of 2e-12 from mixed vectors. Loose settings over the precharge release as well read
+  tap 29 at 3.588 ns at fast, 0.88 % early against a 10 ps maximum step, because the charge left on
+  each RC node when the precharge lets go sets where the line starts. After the window, reltol
+  5e-3 with a 100 fC chgtol stopped the typical and fast corners at about 45.5 ns in the reset
+  driver. Fix: the deck keeps its own settings up to 5.5 ns and over edge 4, runs edges 1 and 2 and
+  the idle line at reltol 5e-3, and holds the 2 fC chgtol over the precharge release (24.5 ns to
+  26.5 ns) and from 34.5 ns until tap 29 has crossed, not before 41.5 ns and not after 44.5 ns. Run
+  side by side with the old deck at every corner and sample of the CI (123 runs, schematic), every
+  run gave the same class error, class read and invalid flag, the settle times agreed within
+  0.06 % and tap 29 within 0.11 %, and the new deck took 0.910 of the Newton iterations and 0.929
+  of the CPU time (1,389 s against 1,495 s). Tap 29 reads 5.309, 8.787 and 3.621 ns at typical,
+  slow and fast, +0.24 %, +0.43 % and +0.05 % against a 10 ps maximum step. The 20 corners of the
+  supply and temperature box (tt, ss, ff, sf and fs at 1.08 V and 1.32 V, 0 C and 105 C) and the
+  planted capture-edge fault at the named corners gave the old deck's classes, and every run found
+  its operating point by source stepping.
+- **The capture gate's latch starts undecided.** The clock is low at the operating point, so the
+  capture gate's latch is closed, and in some mismatch samples source stepping leaves it between
+  the rails. In five of the 120 mismatch runs (slow samples 11, 18, 24 and 32, typical sample 11)
+  capture_clk then rises once between 4.0 ns and 5.2 ns, during reset, and the settle figure counts
+  from that edge, so it reads 37 ns to 39 ns (`detector`, schematic). The class is not affected,
+  since both capture flops are held in reset until the release at 5.3 ns, but the typical sample's
+  edge comes only 0.1 ns before it. Looser settings from time zero moved that edge, which is why
+  the first 5.5 ns of the bench keep the deck's settings. The bench and its figures are otherwise
+  left as they were.
 - **The sweep's codes did not need its tight time step.** At reltol 1e-3 and trtol 1 the line reads
   about 1 % slow, but every code still agrees with the probes of its own conversion. The sweep now
   runs its 32 steps at those settings for the codes, the order check, the first transition, q valid
@@ -483,3 +512,48 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
   driven low from an unknown or high level, or one stop pulse during reset, and the reset bench runs
   both. Note that in Icarus an assignment at time zero in an initial block is an edge, so the
   bench's case without one declares rst_n low instead.
+
+## Drawn sampler column
+
+The SAFF array, its two end SAFFs, a load-only dummy over the line's near dummy, the stop input
+buffer, the tree and the stop_out buffer are one drawn leaf, `tdc_sampler` (`layout/tdc_sampler.tcl`).
+Every slot is the same mirror-symmetric SAFF with t on inp and c on inn, and even slots take their
+code bit from the SR latch's other output at the top edge. The SAFF and tree schematics lost their
+wire estimates, since the extraction now carries the wiring. Three benches still place a lone SAFF
+from `cells/tdc_saff.spice`: `line` (loads on the line alone, with 0.48 fF of input wiring each, the
+extracted value), `saff_hold`, and the design benches. The dnl bench's offsets deck no longer uses
+lone SAFFs and a copied tree: it instantiates a second drawn column, so its offsets are those of the
+drawn SAFFs clocked by the drawn tree.
+
+- **Leaf 7 ran early on the drawn column.** Its fourth load, the stop_out buffer, sits in the tree
+  channel and has none of a SAFF's clock drop and internal clock wiring, so ck7 carried 14.6 fF of
+  wiring against 17.1 fF on the other leaves. With the buffer's first stage sized as a SAFF clock
+  pin (1.35/2.7 um) the stop arrival spread was 2.15, 3.49 and 1.50 ps at typical, slow and fast,
+  against the 2 ps row (`model`, extracted line and sampler). Fix: that stage is 2.25/4.5 um, so its
+  gate makes up the missing wiring. Side by side at slow, 1.8/3.6 um gave 2.42 ps and 2.1/4.2 um
+  1.72 ps. Leaves 6 and 7 still arrive about 1 ps before the others at slow, which we have not
+  explained. The level-3 branch that feeds them runs at the end of the channel with fewer
+  neighbouring tracks, which is a likely cause.
+- **The first transition moved to 1.9 to 2.05 LSB.** The drawn tree and SAFFs sample about 30 ps
+  sooner after the stop pin than the schematic with its estimates (stop_out 308 ps against 342 ps at
+  typical), so the start path was too slow by 0.6 to 0.85 LSB (`model` at the three corners, before
+  the fix). Fix: the start replica's first two stages are 0.4/0.6 um and 1.2/1.8 um (were 0.3/0.45 and
+  1.7/2.55). A replica-only deck at the three corners (kit driver, input buffer, replica, 18 fF) read
+  the path 23 ps, 41 ps and 16 ps faster, and the model then read 1.14, 1.10 and 1.25 LSB.
+- **The whole circuit's operating point failed at most points of the box.** With the column drawn,
+  KLU's source stepping failed at 19 of 21 points (the three named corners, the 17 crossing points
+  and tt 1.14 V 45 C), and the transient fallback then failed at two of them. Dynamic gmin stepping
+  found the point at 20 of 21, so `core_bench.inc` now tries it before source stepping. The dnl
+  bench's transitions deck, which holds the sequencer in reset and runs Sparse, found its point by
+  source stepping at all 21. These are operating-point-only runs of each deck (`op` in place of
+  `tran`, extracted line and sampler).
+- **The dnl staircase was centred on the schematic's timing.** On the drawn column the offsets deck
+  read its leaf clocks 24 ps to 70 ps after the schedule and every threshold outside the staircase
+  at typical. Fix: the leaf delay, tap output delay and sampling delay come from this deck's own
+  nominal runs on the drawn column (clock error under 1 ps and mean offset under 1 ps after), and a
+  sample with a threshold on the coarse steps fails.
+- **The sampler bench's fine staircase read no threshold.** Without the line's wiring on t and c
+  the tap outputs ran 8 ps fast, so every lead sat above the 0.25 ps steps. The bench now loads them
+  with the line's extracted wiring, which is the same at every tap, and steps 0.5 ps from -8 ps to
+  +8 ps. At slow the first edge reaches the leaves about 1 ps later than the next one, which made
+  the measured leads fall from the first step to the second, so the first step is a far one.
