@@ -49,7 +49,7 @@ LEAF_DELAY = {"typical": 324.0e-12, "slow": 511.1e-12, "fast": 223.2e-12}
 # mid-supply was tried first: at slow some SAFFs did not decide within a clock phase, and about
 # one SAFF a sample read the same from -85 mV to +115 mV.
 FINE_LEADS, FINE_STEP = (-10e-12, 14e-12), 2e-12
-LEADS = np.r_[-40e-12, -18e-12, np.arange(FINE_LEADS[0], FINE_LEADS[1] + 1e-15, FINE_STEP), 20e-12, 40e-12]
+LEADS = np.r_[-18e-12, np.arange(FINE_LEADS[0], FINE_LEADS[1] + 1e-15, FINE_STEP), 20e-12]
 SAMPLE_AT = 0.9  # q read 0.9 period after each rising leaf clock
 WINDOW = 0.15  # each step's input crossing is searched from this share of a period before its leaf clock
 SLOPE_SPAN = 2e-12
@@ -191,9 +191,9 @@ def transitions_deck(header, netlist, ovr1, ovr0):
     return "\n".join(lines) + "\n"
 
 
-def offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring, leads=LEADS):
+def offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring, leads=LEADS, loads=False):
     """The staircase on a sampler column. wiring is the line's capacitance on t and c of each tap,
-    or None where the line is not in the netlist."""
+    or None where the line is not in the netlist; loads puts flip-flop inputs on q."""
     end = clock + len(leads) * PERIOD
     centre = int(np.argmin(np.abs(leads)))
     taps = []
@@ -220,10 +220,12 @@ def offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring, l
         "+ " + " ".join(f"q{bit}" for bit in range(TAPS)),
         "+ tdc_sampler",
         "",
-        "* q into the engine's flip-flop inputs",
-        f".include {ROOT / 'benches' / 'flop_input.inc'}",
-        *[f"Xload{bit} q{bit} vddd 0 flop_input" for bit in range(TAPS)],
-        "",
+        *([
+            "* q into the engine's flip-flop inputs",
+            f".include {ROOT / 'benches' / 'flop_input.inc'}",
+            *[f"Xload{bit} q{bit} vddd 0 flop_input" for bit in range(TAPS)],
+            "",
+        ] if loads else []),
         "* Every SAFF has its own tap output inverters, so its kickback meets their output",
         "* resistance and the line's wiring. Only the inverters' inputs are shared ideal sources.",
         f"Vrise rise 0 pwl({input_swaps(ramp, sampling - output_delay, True, clock, leads)})",
@@ -291,13 +293,13 @@ def offsets_deck(header, netlist, ramp, sampling, output_delay, clock, wiring, l
 class Staircase:
     """Thresholds of a sampler column on a staircase of leads, with the probes behind them."""
 
-    def __init__(self, folder, header, netlist, corner, vdd, ramp, wiring, leads=LEADS):
+    def __init__(self, folder, header, netlist, corner, vdd, ramp, wiring, leads=LEADS, loads=False):
         if corner not in SAMPLING_DELAY:
             sys.exit(f"the staircase is centred for {sorted(SAMPLING_DELAY)} only, not {corner}")
         self.sampling, self.output_delay = SAMPLING_DELAY[corner], TAP_OUTPUT_DELAY[corner]
         self.clock = FIRST_EDGE + LEAF_DELAY[corner]
         self.leads = leads
-        deck = offsets_deck(header, netlist, ramp, self.sampling, self.output_delay, self.clock, wiring, leads)
+        deck = offsets_deck(header, netlist, ramp, self.sampling, self.output_delay, self.clock, wiring, leads, loads)
         _, indexed = spice.run_deck(folder, "offsets", deck)
         q_levels, self.lead_levels, self.crossings = offsets.staircase_probes(indexed, len(leads))
         if np.any(np.abs(self.lead_levels) > PERIOD / 2):

@@ -22,7 +22,7 @@ INPUT_RAMP = {"typical": 46.2e-12, "slow": 67.8e-12, "fast": 35.5e-12}
 # Without mismatch every slot should turn over near the same lead, so a fine staircase around it
 # resolves a systematic offset to a quarter of a picosecond. The first edge reaches the leaves
 # about 1 ps later than the ones after it, so it takes a step far below the fine ones.
-LEADS = np.r_[-30e-12, np.arange(-8e-12, 8e-12 + 1e-15, 0.5e-12)]
+LEADS = np.r_[-30e-12, np.arange(-6e-12, 6e-12 + 1e-15, 0.5e-12)]
 # The line's wiring on t and c, to ground and between the two, the same at every tap of its
 # extraction. The line is not in this configuration, and its load sets the tap outputs' delay.
 LINE_WIRING = [(1.501e-15, 1.453e-15, 0.213e-15)] * TAPS
@@ -47,7 +47,7 @@ def main():
         load = input_load(netlist)
     except (OSError, MeasurementError) as error:
         sys.exit(f"cannot read the sampler's wiring: {error}")
-    staircase = Staircase(folder, header, netlist, corner, vdd, INPUT_RAMP[corner], LINE_WIRING, LEADS)
+    staircase = Staircase(folder, header, netlist, corner, vdd, INPUT_RAMP[corner], LINE_WIRING, LEADS, loads=True)
     arrival = staircase.arrivals[LEAF]
     offset = staircase.thresholds - np.mean(staircase.thresholds)
 

@@ -15,41 +15,42 @@ Xtree stop ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 stop_out vdd vss tdc_stop_tree
 * load-only dummy over the near dummy unit, and the end SAFFs of tap 0 and the far dummy,
 * all held in precharge
 Xedge vss vss vss edge_q edge_qb vdd vss tdc_saff
-Xend0 vss t0 c0 end0_q end0_qb vdd vss tdc_saff
+Xend0 vss c0 t0 end0_qb end0_q vdd vss tdc_saff
 
-* Every slot takes t on inp and c on inn. Even taps fall when start rises, so their code bit
-* is the SR latch's other output.
-Xsaff1 ck0 t1 c1 q0 qx0 vdd vss tdc_saff
-Xsaff2 ck0 t2 c2 qx1 q1 vdd vss tdc_saff
-Xsaff3 ck0 t3 c3 q2 qx2 vdd vss tdc_saff
-Xsaff4 ck0 t4 c4 qx3 q3 vdd vss tdc_saff
-Xsaff5 ck1 t5 c5 q4 qx4 vdd vss tdc_saff
-Xsaff6 ck1 t6 c6 qx5 q5 vdd vss tdc_saff
-Xsaff7 ck1 t7 c7 q6 qx6 vdd vss tdc_saff
-Xsaff8 ck1 t8 c8 qx7 q7 vdd vss tdc_saff
-Xsaff9 ck2 t9 c9 q8 qx8 vdd vss tdc_saff
-Xsaff10 ck2 t10 c10 qx9 q9 vdd vss tdc_saff
-Xsaff11 ck2 t11 c11 q10 qx10 vdd vss tdc_saff
-Xsaff12 ck2 t12 c12 qx11 q11 vdd vss tdc_saff
-Xsaff13 ck3 t13 c13 q12 qx12 vdd vss tdc_saff
-Xsaff14 ck3 t14 c14 qx13 q13 vdd vss tdc_saff
-Xsaff15 ck3 t15 c15 q14 qx14 vdd vss tdc_saff
-Xsaff16 ck3 t16 c16 qx15 q15 vdd vss tdc_saff
-Xsaff17 ck4 t17 c17 q16 qx16 vdd vss tdc_saff
-Xsaff18 ck4 t18 c18 qx17 q17 vdd vss tdc_saff
-Xsaff19 ck4 t19 c19 q18 qx18 vdd vss tdc_saff
-Xsaff20 ck4 t20 c20 qx19 q19 vdd vss tdc_saff
-Xsaff21 ck5 t21 c21 q20 qx20 vdd vss tdc_saff
-Xsaff22 ck5 t22 c22 qx21 q21 vdd vss tdc_saff
-Xsaff23 ck5 t23 c23 q22 qx22 vdd vss tdc_saff
-Xsaff24 ck5 t24 c24 qx23 q23 vdd vss tdc_saff
-Xsaff25 ck6 t25 c25 q24 qx24 vdd vss tdc_saff
-Xsaff26 ck6 t26 c26 qx25 q25 vdd vss tdc_saff
-Xsaff27 ck6 t27 c27 q26 qx26 vdd vss tdc_saff
-Xsaff28 ck6 t28 c28 qx27 q27 vdd vss tdc_saff
-Xsaff29 ck7 t29 c29 q28 qx28 vdd vss tdc_saff
-Xsaff30 ck7 t30 c30 qx29 q29 vdd vss tdc_saff
-Xsaff31 ck7 t31 c31 q30 qx30 vdd vss tdc_saff
-Xendd vss td cd endd_q endd_qb vdd vss tdc_saff
+* Every slot takes c on inp and t on inn, and odd taps, which rise when start rises, take their
+* code bit from the SR latch's qb. The drawn SAFF makes the inp side decide about 0.7 ps early,
+* and this way round that opposes the tap buffers' own odd/even step instead of adding to it.
+Xsaff1 ck0 c1 t1 qx0 q0 vdd vss tdc_saff
+Xsaff2 ck0 c2 t2 q1 qx1 vdd vss tdc_saff
+Xsaff3 ck0 c3 t3 qx2 q2 vdd vss tdc_saff
+Xsaff4 ck0 c4 t4 q3 qx3 vdd vss tdc_saff
+Xsaff5 ck1 c5 t5 qx4 q4 vdd vss tdc_saff
+Xsaff6 ck1 c6 t6 q5 qx5 vdd vss tdc_saff
+Xsaff7 ck1 c7 t7 qx6 q6 vdd vss tdc_saff
+Xsaff8 ck1 c8 t8 q7 qx7 vdd vss tdc_saff
+Xsaff9 ck2 c9 t9 qx8 q8 vdd vss tdc_saff
+Xsaff10 ck2 c10 t10 q9 qx9 vdd vss tdc_saff
+Xsaff11 ck2 c11 t11 qx10 q10 vdd vss tdc_saff
+Xsaff12 ck2 c12 t12 q11 qx11 vdd vss tdc_saff
+Xsaff13 ck3 c13 t13 qx12 q12 vdd vss tdc_saff
+Xsaff14 ck3 c14 t14 q13 qx13 vdd vss tdc_saff
+Xsaff15 ck3 c15 t15 qx14 q14 vdd vss tdc_saff
+Xsaff16 ck3 c16 t16 q15 qx15 vdd vss tdc_saff
+Xsaff17 ck4 c17 t17 qx16 q16 vdd vss tdc_saff
+Xsaff18 ck4 c18 t18 q17 qx17 vdd vss tdc_saff
+Xsaff19 ck4 c19 t19 qx18 q18 vdd vss tdc_saff
+Xsaff20 ck4 c20 t20 q19 qx19 vdd vss tdc_saff
+Xsaff21 ck5 c21 t21 qx20 q20 vdd vss tdc_saff
+Xsaff22 ck5 c22 t22 q21 qx21 vdd vss tdc_saff
+Xsaff23 ck5 c23 t23 qx22 q22 vdd vss tdc_saff
+Xsaff24 ck5 c24 t24 q23 qx23 vdd vss tdc_saff
+Xsaff25 ck6 c25 t25 qx24 q24 vdd vss tdc_saff
+Xsaff26 ck6 c26 t26 q25 qx25 vdd vss tdc_saff
+Xsaff27 ck6 c27 t27 qx26 q26 vdd vss tdc_saff
+Xsaff28 ck6 c28 t28 q27 qx27 vdd vss tdc_saff
+Xsaff29 ck7 c29 t29 qx28 q28 vdd vss tdc_saff
+Xsaff30 ck7 c30 t30 q29 qx29 vdd vss tdc_saff
+Xsaff31 ck7 c31 t31 qx30 q30 vdd vss tdc_saff
+Xendd vss cd td endd_qb endd_q vdd vss tdc_saff
 
 .ends tdc_sampler

@@ -445,3 +445,76 @@ events, enable changes and resets.
      - The datasheet keeps shift_en high for the start bit and all 528 bits
        and says that a paused read-out is lost.
      - Reading. The ``engine`` bench's read-outs run whole.
+
+Review of the drawn-sampler plan
+--------------------------------
+
+Cases found by reading the plan for the drawn sampler column against the
+landed cells, layout script and benches, and by held-out sweeps inside the
+supply and temperature box.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR31
+     - The whole-circuit sweep found no operating point at tt, 1.14 V,
+       45 C with KLU and source stepping first.
+     - high
+     - ``core_bench.inc`` tries dynamic gmin stepping before source
+       stepping. With the column drawn, source stepping alone failed at 19
+       of 21 points; dynamic gmin stepping found 20, and at sf, 1.08 V,
+       105 C ngspice's transient operating point found the last. Sparse
+       found all 21 by gmin stepping but cost 1.16 to 1.20 times the CPU
+       of KLU on the power bench side by side, so it was not taken.
+     - Operating-point runs of the committed deck at the three named
+       corners, the 17 crossing points and tt 1.14 V 45 C (design notes),
+       and the crossing table's sweeps, which each give figures.
+   * - DR32
+     - A schematic fault on a block that gets drawn stops reaching the
+       simulation.
+     - high
+     - The stop-leaf fault is planted in ``layout/tdc_sampler.tcl`` and
+       built with ``make layout``. The two circuit faults stay on schematic
+       blocks: the capture edge in the sequencer, and the start replica's
+       trim PMOS a decade short, which moves the model's first transition
+       (new project row ``model_first_transition``, 0 to 2 LSB).
+     - The fault check of ``signoff/anktdc.toml`` (CI_FAULTS).
+   * - DR33
+     - The dnl offsets staircase was centred by constants from the
+       schematic.
+     - high
+     - The offsets deck instantiates a second drawn column, its leaf,
+       tap-output and sampling delays come from its own nominal runs on
+       the extraction, and a sample with a threshold on the coarse steps
+       fails (``coarse_thresholds``). The model takes the same sampling
+       delay.
+     - ``dnl`` at slow (CI_DNL).
+   * - DR34
+     - Leaf 7 carried a fifth clock load in the plan.
+     - medium
+     - Leaf 7 drives SAFFs 29 to 31 and the stop_out buffer only. The
+       buffer's input lacks a SAFF's drop and clock wiring (2.6 fF), so
+       its first stage is 2.25/4.5 um; sized as a SAFF clock pin, leaf 7
+       ran 3.5 ps early at slow.
+     - ``sampler`` row ``stop_spread`` and ``model`` row ``stop_skew``
+       (CI_SKEW).
+   * - DR35
+     - Straight t and c entry could not carry the even-tap swap.
+     - medium
+     - Every slot takes t on inp and c on inn, and even slots take the
+       latch's other output at the top edge.
+     - ``sampler``: extracted wiring 0.481/0.482 fF on t1/c1 and
+       0.479/0.482 fF on t2/c2, and each slot's offset with no mismatch
+       (CI_OFFSETS).
+   * - DR36
+     - CI does not fit a slow 2-core machine, and drawing adds to it.
+     - high, accepted as a risk
+     - The detector bench runs loose settings over the counting edges and
+       the idle line (0.929 of its CPU side by side over all 123 runs).
+     - ``.ci/run``'s CPU time before and after, in the README (CI_TIME).

@@ -529,7 +529,8 @@ set tname(33) d
 foreach s $slots {
     set xa [xax $s]
     box 0 0 0 0
-    getcell tdc_saff child 0 0 parent [g $xa] 0
+    # Each SAFF is placed flipped, so t (the right entry) meets its inn side and c its inp side.
+    getcell tdc_saff h child 0 0 parent [g $xa] 0
     if {$s == 0} {
         foreach u [list $u_in [expr {-$u_in}]] {
             via1 [expr {$xa + $u}] [expr {$y_vss0 + $W_RAIL / 2}] y
@@ -547,8 +548,8 @@ foreach s $slots {
         via1 $xa [expr {$y_vss0 + $W_RAIL / 2}] y
         rect metal2 [expr {$xa - 0.1}] [expr {$y_vss0 + $W_RAIL / 2}] [expr {$xa + 0.1}] $y_tc
     }
-    # q and qb risers to the top edge; the code bit is the SR latch's q on odd SAFFs and its qb
-    # on even ones (slot s holds SAFF s - 1)
+    # q and qb risers to the top edge; with the SAFF flipped, the right riser is its qb, which
+    # carries the code bit of odd SAFFs, and the left one its q, for even ones (slot s holds SAFF s - 1)
     foreach u [list $u_r [expr {-$u_r}]] {
         rect metal4 [expr {$xa + $u - 0.1}] $y_vdd1 [expr {$xa + $u + 0.1}] $y_top
     }

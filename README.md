@@ -8,8 +8,10 @@ a PVT corner detector times an RC line against the 100 MHz clock and sets how ma
 legs of every delay cell conduct (4 slow, 3 typical, 2 fast), so the LSB holds across corners.
 
 The circuit is hand-written SPICE on `sg13_lv_nmos` and `sg13_lv_pmos`, with kit standard cells
-inside the sequencer. The delay line with its tap buffers is drawn (`layout/tdc_delay_line.tcl`,
-Magic from the kit's device generators) and every bench that holds the line simulates its extraction.
+inside the sequencer. Two blocks are drawn in Magic from the kit's device generators: the delay
+line with its tap buffers (`layout/tdc_delay_line.tcl`) and, directly above it, the sampler column
+with the SAFFs, the stop input buffer, the stop tree and the stop_out buffer
+(`layout/tdc_sampler.tcl`). Every bench that holds either block simulates its extraction.
 A real-number model of the macro (`model/tdc_model.sv`) takes its delays from a short
 whole-circuit run at each corner, and the code-density engine (`rtl/tdc_cde.sv`) counts codes for
 production test and goes through the stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
@@ -18,28 +20,46 @@ What is open stands in `signoff/pending`.
 ## Block diagram
 
 ```
+                                         drawn sampler column
+ stop  -> [input buffer] -> [stop tree 1-2-4-8] -> [dummy | end | SAFF 1 .. SAFF 31 | end] -> q[30:0]
+                                     \-- leaf 7 -> [stop_out buffer] ----------------------> stop_out
+                                                       ^ t, c straight up on metal2
  start -> [input buffer] -> [start replica] -> [near dummy | unit 0 .. unit 31 | far dummy]   drawn line
                                                  unit = delay cell + tap buffer (t, c)
                                                  en3/en3_b, en4/en4_b from the decoder
- stop  -> [input buffer] -> [stop tree 1-2-4-8] -> [SAFF 1 .. SAFF 31] -------------------> q[30:0]
-                                     \-- 32nd leaf ---------------------------------------> stop_out
  clk   -> [input buffer] -> [clock gate] -> [RC line] -> taps 24, 29 -> [capture flops]
  rst_n, ovr_en, ovr_code[1:0] -> [sequencer, override mux, leg decoder] ------------------> cls[1:0]
 ```
 
 `tdc_core` holds the detector, the sequencer and `tdc_converter`, which is the signal path from
-the start and stop pins to q.
+the start and stop pins to q. The two drawn blocks are the leaves `tdc_delay_line` and
+`tdc_sampler`, and the input buffers of start and clk, the start replica and the detector are
+still schematics with estimated wire loads.
 
 ## Layout
 
-![Delay line layout](doc/layout_delay_line.png)
+![Sampler column over the delay line](doc/layout_sampler.png)
 
-The unit is 11.95 µm by 17.85 µm and is placed 34 times at one pitch in one orientation, so the
-line is 406.3 µm long. The four leg columns of the delay cell sit side by side with the tap
+The picture shows the sampler column placed on the delay line, and below it a close view of the
+tree's root over SAFFs 15 to 18.
+
+The line's unit is 11.95 µm by 17.85 µm and is placed 34 times at one pitch in one orientation, so
+the line is 406.3 µm long. The four leg columns of the delay cell sit side by side with the tap
 buffer beside them. The enables and supplies run along the array on metal3 and metal1, and t and
 c leave every unit on metal2 at its top edge. The hop from one unit's output to the next unit's
 input is drawn in the top cell, so the near dummy (input tied to vss) drives nothing. Every tap
-node carries 8.34 fF of extracted wiring.
+node carries 8.34 fF of extracted wiring (`doc/layout_delay_line.png` shows the line alone).
+
+The sampler column is 410.8 µm by 23.0 µm and uses the line's coordinates, so slot s sits over
+unit s and t and c go straight up into it. A row of 34 identical SAFFs (8.8 µm by 8.7 µm) holds a
+load-only dummy over the near dummy, the end SAFF of tap 0, SAFFs 1 to 31 and the end SAFF of the
+far dummy. Every SAFF is mirror-symmetric about an axis midway between its t and c entries, takes
+t on inp and c on inn, and sends both latch outputs up on metal4; even slots take their code bit
+from the other output at the top edge. The stop tree runs in a 14.3 µm channel above the SAFFs,
+with one metal3 track a level, each leaf at the middle of its four slots and each upper level at
+the middle of its two loads. The stop input buffer sits at the root and the stop_out buffer over
+the far end slot. The extraction puts 0.48 fF of wiring on every SAFF input (inp and inn within
+0.003 fF of each other) and about 17.1 fF on each leaf net.
 
 ## Results
 
@@ -154,14 +174,14 @@ and 1.90 to 10.30 ps (extracted).
 ## Commands
 
     make sweep      # the acceptance sweep at typical (CORNER=slow or fast for the others)
-    make check      # the tests: layout, pytest, then signoff run on both configurations
+    make check      # the tests: layouts, pytest, then signoff run on the three configurations
 
-Both start from a fresh clone: `make sweep` installs the Python packages and draws the line
+Both start from a fresh clone: `make sweep` installs the Python packages and draws both blocks
 before its run (17 CPU minutes at typical on the EPYC host from a fresh clone at 319517b, with
 LSB 37.567 ps), and `make check` is what `.ci/run` calls.
 
-`make layout` draws the line into `build/layout/`, and `make layout-plot` redraws the picture
-above. `make flow` takes the engine through the OpenROAD flow into `build/flow/`, and
+`make layout` draws the line and the sampler column into `build/layout/`, and `make layout-plot`
+and `make layout-plot-sampler` redraw the two pictures. `make flow` takes the engine through the OpenROAD flow into `build/flow/`, and
 `make plots RUNS=build/signoff/anktdc` redraws the datasheet's plots from a sign-off run. `make design BENCH=name CORNER=typical|slow|fast [PROCESS=] [VDD=] [TEMP=] [SEED=] [RUN=]`
 runs one design bench from `benches/design/` on the schematic, outside sign-off. The crossing runs
 outside CI are made by `benches/crossings.py` on the corners of `benches/crossings.toml`.
@@ -169,15 +189,16 @@ outside CI are made by `benches/crossings.py` on the corners of `benches/crossin
 ## Layout of the repository
 
 - `cells/`: one block a file, SPICE subcircuits with the reason for each size beside the device.
-- `layout/`: the Magic script of the delay line and its plot script.
+- `layout/`: the Magic scripts of the delay line and the sampler column, and the plot script.
 - `benches/`: the sign-off benches (`sweep`, `sweep_forced`, `power`, `detector`, `dnl`,
-  `saff_hold`, `line`, `model`, `engine`, `reset`), the crossing configuration and
+  `saff_hold`, `line`, `model`, `engine`, `reset`, `sampler`), the crossing configuration and
   `benches/design/`, the design benches.
 - `model/`: the real-number model of the macro. `rtl/`: the code-density engine. `flow/`: its
   OpenROAD flow settings and the `flow` bench.
 - `tdcmeas/`: measurements (LSB, INL, DNL, SAFF offsets, order and q-valid checks) with tests in
   `tests/`.
-- `signoff/`: the two configurations, the locked limits and the pending list.
+- `signoff/`: the three configurations (`anktdc`, `delay_line`, `sampler`), the locked limits and
+  the pending list.
 - `doc/`: the datasheet (`datasheet.md`) with its plots, made by `doc/plots/make_plots.py`, the
   review table (`design_review.rst`), the design notes (`design_notes.md`) and the crossing table
   (`crossings.md`).

@@ -10,12 +10,11 @@ which keeps the LSB near 40 ps from a slow die to a fast one. A synthesised code
 `tdc_cde`, counts the codes for production test and shifts the histogram out.
 
 Every figure below names the run that made it and says what was simulated. "Extracted" means
-the delay line was simulated from its drawn and extracted layout (capacitance only) and every
-other block from its schematic, "schematic" means all blocks from their schematics, and "model"
-means the real-number model `tdc_model` in Icarus. "CI" is the clean-clone run of `.ci/run` at
-commit 319517b, whose run folders are under `build/signoff/anktdc/spec/`. A clean-clone CI at the
-later commit 652e94d, which changed only Python that writes the same files, gave every figure the
-same.
+the delay line and the sampler column were simulated from their drawn and extracted layouts
+(capacitance only) and every other block from its schematic, "schematic" means all blocks from
+their schematics, and "model" means the real-number model `tdc_model` in Icarus. "CI" is the
+clean-clone run of `.ci/run` at commit 2905bc8, whose run folders are under
+`build/signoff/anktdc/spec/`.
 
 ## Pins
 
