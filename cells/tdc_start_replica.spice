@@ -2,12 +2,13 @@
 
 .subckt tdc_start_replica in out vdd vss
 
-* Retune the delay with the first two stages' widths. The second is a fanout-3 load on the first,
-* which puts the first transition near 1.2 LSB at every corner with the drawn stop tree.
-XMNa a in vss vss sg13_lv_nmos w=0.4u l=0.13u $ light load on the input buffer
-XMPa a in vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ 1.5x NMOS
-XMNb b a vss vss sg13_lv_nmos w=1.2u l=0.13u $ delay trim for the drawn tree
-XMPb b a vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ 1.5x NMOS
+* Retune the delay with the second stage width. The first stage is minimum size and the
+* second a fanout-4.4 load on it, which puts the first transition near 1.2 LSB at every corner
+* with the drawn stop tree and SAFFs.
+XMNa a in vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, light load on the input buffer
+XMPa a in vdd vdd sg13_lv_pmos w=0.45u l=0.13u $ 1.5x NMOS
+XMNb b a vss vss sg13_lv_nmos w=0.8u l=0.13u $ delay trim for the drawn tree
+XMPb b a vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ 1.5x NMOS
 XMN1 mid b vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 $ plain inverter, tracks the tree
 XMP1 mid b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 $ 1.5x NMOS
 XMN2 out mid vss vss sg13_lv_nmos w=4.44u l=0.13u ng=4 $ fanout 3, drives cell 0 (about 18 fF)

@@ -537,9 +537,22 @@ drawn SAFFs clocked by the drawn tree.
 - **The first transition moved to 1.9 to 2.05 LSB.** The drawn tree and SAFFs sample about 30 ps
   sooner after the stop pin than the schematic with its estimates (stop_out 308 ps against 342 ps at
   typical), so the start path was too slow by 0.6 to 0.85 LSB (`model` at the three corners, before
-  the fix). Fix: the start replica's first two stages are 0.4/0.6 um and 1.2/1.8 um (were 0.3/0.45 and
-  1.7/2.55). A replica-only deck at the three corners (kit driver, input buffer, replica, 18 fF) read
-  the path 23 ps, 41 ps and 16 ps faster, and the model then read 1.14, 1.10 and 1.25 LSB.
+  the fix). A first retrim (0.4/0.6 um and 1.2/1.8 um for the first two stages) put the model at 1.14,
+  1.10 and 1.25 LSB, but the sweep read 1.21, 0.81 and 1.23 LSB, and at slow one conversion's code
+  disagreed with its probes (below). Fix: the first stage stays minimum and the trim stage is
+  0.8/1.2 um (was 1.7/2.55). A replica-only deck (kit driver, input buffer, replica, 18 fF) reads
+  that path 15.4, 27.8 and 10.6 ps faster than before at typical, slow and fast, and the sweeps
+  read 1.333, 1.170 and 1.352 LSB with no order error (`signoff sim signoff/anktdc.toml sweep` at
+  each corner on a copy of the tree, extracted line and sampler).
+- **A conversion at slow read one code below its probes.** With the first retrim, the sweep at slow
+  had tap 22's transition (an even SAFF) 4.95 ps before the stop and the SAFF still read 0, which is
+  outside the 3 ps guard of the order check. The sweep's bounds put odd SAFFs 4.2 ps to 14.6 ps later
+  than even ones, the tap buffers' odd/even step that stands on the pending list, and which step
+  lands next to which transition moves with the start path's delay. Placing every SAFF flipped (t
+  on inn), so that the drawn SAFF's own 0.7 ps to 1.2 ps residual works against that step, did not
+  change the codes. The retrim above moved the grid, and the sweep is clear at all three corners.
+  The odd/even step itself is unchanged, so a conversion next to an even transition can still
+  disagree with its probes at another point of the box.
 - **The whole circuit's operating point failed at most points of the box.** With the column drawn,
   KLU's source stepping failed at 19 of 21 points (the three named corners, the 17 crossing points
   and tt 1.14 V 45 C), and the transient fallback then failed at two of them. Dynamic gmin stepping
