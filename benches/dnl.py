@@ -49,7 +49,7 @@ LEAF_DELAY = {"typical": 324.0e-12, "slow": 511.1e-12, "fast": 223.2e-12}
 # mid-supply was tried first: at slow some SAFFs did not decide within a clock phase, and about
 # one SAFF a sample read the same from -85 mV to +115 mV.
 FINE_LEADS, FINE_STEP = (-10e-12, 14e-12), 2e-12
-LEADS = np.r_[-18e-12, np.arange(FINE_LEADS[0], FINE_LEADS[1] + 1e-15, FINE_STEP), 20e-12]
+LEADS = np.r_[-40e-12, -18e-12, np.arange(FINE_LEADS[0], FINE_LEADS[1] + 1e-15, FINE_STEP), 20e-12, 40e-12]
 SAMPLE_AT = 0.9  # q read 0.9 period after each rising leaf clock
 WINDOW = 0.15  # each step's input crossing is searched from this share of a period before its leaf clock
 SLOPE_SPAN = 2e-12

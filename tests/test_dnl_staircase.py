@@ -25,11 +25,10 @@ def test_fine_steps_around_zero_and_coarse_ends():
     # one run of fine steps, with zero inside it
     assert np.all(np.diff(np.flatnonzero(fine)) == 1)
     assert dnl.LEADS[np.flatnonzero(fine)[0]] < 0 < dnl.LEADS[np.flatnonzero(fine)[-1] + 1]
-    # one coarse step beyond each end of the fine run
-    assert dnl.LEADS[0] == pytest.approx(-18e-12, abs=1e-15)
-    assert dnl.LEADS[-1] == pytest.approx(20e-12, abs=1e-15)
-    assert dnl.LEADS[1] == pytest.approx(dnl.FINE_LEADS[0], abs=1e-15)
-    assert dnl.LEADS[-2] == pytest.approx(dnl.FINE_LEADS[1], abs=1e-15)
+    assert dnl.LEADS[0] == pytest.approx(-40e-12, abs=1e-15)
+    assert dnl.LEADS[-1] == pytest.approx(40e-12, abs=1e-15)
+    assert dnl.LEADS[2] == pytest.approx(dnl.FINE_LEADS[0], abs=1e-15)
+    assert dnl.LEADS[-3] == pytest.approx(dnl.FINE_LEADS[1], abs=1e-15)
 
 
 def test_every_corner_has_its_constants():

@@ -77,8 +77,8 @@ it is without it, where the specification asks for at most 0.7.
 ![DNL and INL at slow](dnl_slow.png)
 
 DNL and INL of codes 1 to 30 at the slow corner over the `dnl` bench's 40 mismatch samples in CI.
-Each sample's transitions are probed on the macro (extracted line) and its SAFF timing offsets are
-read on a staircase of separate SAFFs (schematic) with the same mismatch statistics. All 40 samples hold the specification's 0.6 LSB, with the worst |DNL| of a sample between 0.153 and 0.325 LSB.
+Each sample's transitions are probed on the macro (extracted) and its SAFF timing offsets are read
+on a staircase of a second drawn sampler column (extracted) with the same mismatch statistics. All 40 samples hold the specification's 0.6 LSB, with the worst |DNL| of a sample between 0.153 and 0.325 LSB.
 
 ![Model INL](inl_model.png)
 
@@ -233,7 +233,7 @@ nominal one, so the model leaves out the step between odd and even SAFFs (on the
 | SAFF clock to q | 123.5 ps | 202.7 ps | 80.7 ps |
 | stop pin to stop_out | 342.1 ps | 540.3 ps | 234.0 ps |
 
-All from the `model` bench in CI (whole circuit with the extracted line, then the model). The
+All from the `model` bench in CI (whole circuit with the extracted line and sampler, then the model). The
 model's LSB and the sweep's agree to the printed 0.001 ps at every corner, so the goal
 `model_lsb_error` (within 5 %) reads 0. Both take their transitions on a 1 ps grid, which rounds
 the LSB to 1/30 ps. The stop-tree skew is held to 2 ps by a project row.
