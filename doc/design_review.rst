@@ -484,7 +484,7 @@ supply and temperature box.
        blocks: the capture edge in the sequencer, and the start replica's
        trim PMOS a decade short, which moves the model's first transition
        (new project row ``model_first_transition``, 0 to 2 LSB).
-     - The fault check of ``signoff/anktdc.toml`` (CI_FAULTS).
+     - The fault check of ``signoff/anktdc.toml`` at 2e95bc1: all four faults caught, the replica slip with the model's first transition above 2 LSB.
    * - DR33
      - The dnl offsets staircase was centred by constants from the
        schematic.
@@ -494,7 +494,7 @@ supply and temperature box.
        the extraction, and a sample with a threshold on the coarse steps
        fails (``coarse_thresholds``). The model takes the same sampling
        delay.
-     - ``dnl`` at slow (CI_DNL).
+     - ``dnl`` at slow at 2e95bc1: 40 of 40 samples, worst abs(DNL) 0.093 to 0.306 LSB, mean offset sigma 1.68 ps, no threshold on the coarse steps.
    * - DR34
      - Leaf 7 carried a fifth clock load in the plan.
      - medium
@@ -503,7 +503,7 @@ supply and temperature box.
        its first stage is 2.25/4.5 um; sized as a SAFF clock pin, leaf 7
        ran 3.5 ps early at slow.
      - ``sampler`` row ``stop_spread`` and ``model`` row ``stop_skew``
-       (CI_SKEW).
+       at 2e95bc1: column alone 0.83, 1.49 and 0.50 ps, whole circuit 0.81, 1.46 and 0.56 ps at typical, slow and fast (extracted).
    * - DR35
      - Straight t and c entry could not carry the even-tap swap.
      - medium
@@ -511,10 +511,10 @@ supply and temperature box.
        latch's other output at the top edge.
      - ``sampler``: extracted wiring 0.481/0.482 fF on t1/c1 and
        0.479/0.482 fF on t2/c2, and each slot's offset with no mismatch
-       (CI_OFFSETS).
+       at 2e95bc1: largest slot offset from the mean 0.76, 0.91 and 0.61 ps.
    * - DR36
      - CI does not fit a slow 2-core machine, and drawing adds to it.
      - high, accepted as a risk
      - The detector bench runs loose settings over the counting edges and
        the idle line (0.929 of its CPU side by side over all 123 runs).
-     - ``.ci/run``'s CPU time before and after, in the README (CI_TIME).
+     - ``.ci/run``'s CPU time before and after, in the README at 2e95bc1: 135.1 CPU minutes against 132.9 for b277fc9 on the same host (+1.7 %).

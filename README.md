@@ -63,101 +63,91 @@ the far end slot. The extraction puts 0.48 fF of wiring on every SAFF input (inp
 
 ## Results
 
-Figures come from ngspice 45 with the kit's models. "Extracted" means the delay line was
-simulated from its drawn layout (capacitance only) and every other block from its schematic.
-CI means the last clean-clone run of `.ci/run` (`signoff run signoff/anktdc.toml` and
-`signoff run signoff/delay_line.toml`), whose per-run figures are in
-`build/signoff/NAME/report.json`. C stands for each corner in turn. Sign-off's own table
-(`build/signoff/anktdc/spec/table.md`) calls the rows of `signoff/anktdc.toml` "met on the
-schematic", but every `sweep`, `sweep_forced`, `power` and `dnl` run simulates Magic's extraction of
-the line, `build/signoff/anktdc/netlists/tdc_delay_line.spice`, with the other blocks on their
-schematics.
+Figures come from ngspice 45 with the kit's models. "Extracted" means the delay line and the
+sampler column were simulated from their drawn layouts (capacitance only) and every other block
+from its schematic. "Before" is the clean-clone CI of b277fc9 on the same 8-core EPYC host, with
+only the line drawn and the SAFFs and stop tree on their schematics with estimated wiring. CI means
+the clean-clone run of `.ci/run` at 2e95bc1 (`signoff run` on `signoff/anktdc.toml`,
+`signoff/delay_line.toml` and `signoff/sampler.toml`), whose per-run figures are in
+`build/signoff/NAME/report.json`. The sweep, sweep_forced, power, model and detector figures
+below are the same in the clean-clone CI at 447f8eb, which differs only in the dnl staircase's
+ends and the replica fault. Sign-off's own table calls the rows of `signoff/anktdc.toml` "met on
+the schematic", but every run of those rows simulates Magic's extraction of both drawn blocks
+(`build/signoff/anktdc/netlists/`).
 
-| Figure | Limit | Value | Run |
+| Figure | Limit | Before (one drawn block) | CI, two drawn blocks (extracted) | Run |
+|---|---|---|---|---|
+| LSB at typical, slow, fast (detector sets the legs) | 36 ps to 44 ps at typical, 30 ps to 54 ps at each corner | 37.567, 47.233, 35.933 ps | 37.567, 47.267, 35.933 ps | `sweep`, accurate conversion |
+| LSB at typical, slow, fast, class forced to typical | none (input to the spread goal) | 37.823, 60.623, 25.307 ps | 37.953, 60.750, 25.340 ps | `sweep_forced` (reltol 1e-3) |
+| LSB spread with the detector against forced | at most 0.7 | 0.320 | 0.320 | goal `lsb_spread_ratio` |
+| LSB stretch band at every corner | 34 ps to 48 ps | met | met | `sweep` |
+| Endpoint INL at typical, slow, fast | ±1.5 LSB | 0.065, 0.071, 0.097 LSB | 0.059, 0.079, 0.097 LSB | `sweep`, accurate conversion |
+| First transition at typical, slow, fast | 0 to 2 LSB (project row) | 1.176, 1.316, 1.195 LSB | 1.333, 1.170, 1.352 LSB | `sweep` |
+| Code span, conversions out of order, q unsettled at 1.0 ns | 31, 0, 0 | 31, 0, 0 at every corner | 31, 0, 0 at every corner | `sweep` |
+| Odd minus even SAFF sampling delay, bounds | none | -1.12..16.10, -4.40..10.10, 1.90..10.30 ps | -0.20..8.00, -5.10..6.80, -0.80..8.20 ps | `sweep` |
+| Supply power at typical | at most 1.0 mW | 0.554 mW | 0.557 mW | `power` |
+| Stop arrival spread over the 31 SAFF clocks, whole circuit | at most 2 ps (project row `stop_skew`) | 0.40, 0.61, 0.22 ps | 0.81, 1.46, 0.56 ps | `model` |
+| Stop arrival spread, column alone from a kit driver | at most 2 ps (project row `stop_spread`) | | 0.83, 1.49, 0.50 ps | `signoff/sampler.toml` bench `sampler` |
+| Each slot's systematic time offset, no mismatch (largest from the mean) | under 1 ps (design target) | | 0.76, 0.91, 0.61 ps; odd minus even 0.86, 0.31, 0.74 ps | `sampler`, 0.5 ps staircase |
+| Extracted wiring on inp and inn, SAFF 1 and SAFF 2 | within 0.05 fF (design target) | 0.5 fF each (estimate) | inp 0.481 and 0.479 fF, inn 0.482 and 0.482 fF (t1, c1, t2, c2 as drawn) | `sampler` |
+| First transition of the model | 0 to 2 LSB (project row `model_first_transition`) | 1.278, 1.376, 1.280 LSB | 1.384, 1.375, 1.390 LSB | `model` |
+| stop pin to stop_out | none | 342.1, 540.3, 234.0 ps | 308.3, 494.3, 207.9 ps | `model` |
+| Model LSB and full-range INL | LSB within 5 % of the sweep's (goal `model_lsb_error`) | 37.567, 47.233, 35.933 ps; 0.076, 0.081, 0.093 LSB | 37.567, 47.267, 35.967 ps; 0.055, 0.068, 0.112 LSB | `model` (model) |
+| Line alone, LSB at typical, slow, fast | 30 ps to 54 ps | 37.49, 47.02, 35.93 ps | 37.49, 47.02, 35.93 ps | `signoff/delay_line.toml` bench `line` |
+| DRC and LVS of the drawn line and sampler column | zero errors, match | line clean, match | both clean, match (sampler 718 devices, 101 ports) | `delay_line`, `sampler` |
+| Detector class error at typical, slow, fast | 0 | 0, 0, 0 | 0, 0, 0 | `detector` (schematic) |
+| Tap 29 after launch at typical, slow, fast | none | 5.309, 8.783, 3.621 ns | 5.309, 8.787, 3.621 ns | `detector` (schematic) |
+| Detector at 1.08 V, 40 mismatch samples a corner | at most 1 class off, no invalid state | met | met | `detector` (schematic) |
+| DNL yield at slow, 40 mismatch samples | at least 0.95 with worst \|DNL\| at most 0.6 LSB | 40 of 40, worst 0.153 to 0.325 LSB | 40 of 40, worst 0.093 to 0.306 LSB, mean offset sigma 1.68 ps, no threshold on the coarse steps | `dnl` (extracted) |
+| SAFF hold, 10 µs with swapped inputs at 105 °C | 0 flips | 0 | 0 | `saff_hold` (schematic lone SAFF) |
+| Engine histogram DNL error, typical and slow sets | at most 0.1 LSB | 0.0586, 0.0628 LSB | 0.0586, 0.0628 LSB | `engine` (Icarus) |
+| Engine failures, unknown outputs after reset | 0, 0 | 0, 0 | 0, 0 | `engine`, `reset` (Icarus) |
+| Engine route violations, slack at slow and fast with 5 % derate | 0, at least 0 | 0; 1.154/0.286, 6.334/0.121 ns | 0; 1.154/0.286, 6.334/0.121 ns | `flow` |
+
+The planted faults are all caught in CI: the capture edge on `detector`, the start replica's trim
+PMOS at 0.3 um length on `model_first_transition`, leaf 5's PMOS drawn at the NMOS width in the
+sampler script on `stop_skew`, bin saturation on `engine`, a leg's enable gate on the wrong track
+in the line by LVS, and SAFF 13's clock drop on the level-3 track in the sampler by LVS.
+
+The sweep reads its codes from 32 steps at reltol 1e-3 and trtol 1 and its LSB and INL from one
+more conversion in the same transient at reltol 5e-4 and trtol 0.5, which read within 0.5 % of a
+10 ps maximum step at each corner when it was checked with the line drawn (`sweep_short` against
+`sweep_step` in `benches/crossings.toml`: +0.15 %, +0.46 % and +0.10 %). That check was not rerun
+with the sampler drawn. The odd/even sampling step of the tap buffers stands on the pending list.
+Because of it, which conversion lands next to which transition matters: with an earlier trim of
+the start replica, one conversion at slow read a code below its probes (design notes).
+
+The crossing table (`doc/crossings.md`) still holds the runs made with only the line drawn. Its 17
+sweep points and tt 1.14 V 45 C were not rerun on the final decks in this change, and stand on the
+pending list. Operating-point runs of the committed whole-circuit deck at all 21 points found a
+point at each (design notes).
+
+The clean-clone CI at 2e95bc1 ended SIGNOFF PASS on all three configurations with every planted
+fault caught, and `.ci/run` printed 1294 s of wall time and 8034 s user + 75 s sys = 8108 s of CPU
+(135.1 CPU minutes). The same host ran the CI of b277fc9 in a clean clone earlier the same
+evening: 7803 s for `.ci/run` (the lock check failed there, since the two new locked files were
+missing, so make stopped after `signoff/anktdc.toml`) plus 169 s for `signoff/delay_line.toml` run
+after it in the same clone, 7972 s (132.9 CPU minutes) in all. CI's CPU time grew by 1.7 %. Summed
+from the run folders (each run's first to last file time):
+
+| Bench | Runs | CPU minutes before (b277fc9) | after (2e95bc1) |
 |---|---|---|---|
-| LSB at typical, slow, fast (detector sets the legs) | 36 ps to 44 ps at typical, 30 ps to 54 ps at each corner | 37.57, 47.23, 35.93 ps | CI, `sweep`, accurate conversion (extracted) |
-| Time step of that conversion against a 10 ps maximum step | within 0.5 % (design target) | +0.15 %, +0.46 %, +0.10 % | `sweep_short` and `sweep_step` at C (extracted) |
-| LSB at typical, slow, fast, class forced to typical | none (input to the spread goal) | 37.82, 60.62, 25.31 ps | CI, `sweep_forced` (extracted, reltol 1e-3) |
-| LSB spread with the detector against forced | at most 0.7 | 0.320 | CI, goal `lsb_spread_ratio` (extracted) |
-| LSB stretch band at every corner | 34 ps to 48 ps | met at all three corners | CI, `sweep` (extracted) |
-| Endpoint INL at typical, slow, fast | ±1.5 LSB | 0.065, 0.071, 0.097 LSB | CI, `sweep`, accurate conversion (extracted) |
-| First transition at typical, slow, fast | 0 to 2 LSB (project row) | 1.18, 1.32, 1.20 LSB | CI, `sweep` (extracted) |
-| Code span (highest minus lowest code) at typical, slow, fast | 31 codes | 31, 31, 31 | CI, `sweep` (extracted) |
-| Conversions out of order at typical, slow, fast | 0 | 0, 0, 0 | CI, `sweep` (extracted) |
-| Conversions with q unsettled 1.0 ns after stop | 0 (project row) | 0, 0, 0 | CI, `sweep` (extracted) |
-| Line alone, LSB at typical, slow, fast | 30 ps to 54 ps | 37.49, 47.02, 35.93 ps | CI, `signoff/delay_line.toml` bench `line` (extracted) |
-| DRC and LVS of the drawn line | zero errors, match | clean, match | CI, `signoff/delay_line.toml` |
-| Detector class error at typical, slow, fast | 0 | 0, 0, 0 | CI, `detector` (schematic) |
-| Enables settled after the capture edge at typical, slow, fast | before the read at 4.0 cycles (5 ns after capture) | none switch, 2.66 ns (en4), 1.33 ns (en3) | CI, `detector` (schematic) |
-| Detector at 1.08 V, 40 mismatch samples a corner | at most 1 class off, no invalid state | 1, 0, 1 class off at most (typical, slow, fast), no invalid state | CI, `detector` (schematic) |
-| DNL yield at slow, 40 mismatch samples | at least 0.95 with worst \|DNL\| at most 0.6 LSB | 1.0 (40 of 40), worst \|DNL\| 0.153 to 0.325 LSB | CI, `dnl` (extracted transitions) |
-| Supply power at typical | at most 1.0 mW | 0.554 mW | CI, `power` (extracted) |
-| SAFF hold, 10 µs with swapped inputs at 105 °C | 0 flips | 0 at typical, slow, fast | CI, `saff_hold` (schematic) |
-| Model LSB at typical, slow, fast | within 5 % of the sweep's (goal `model_lsb_error`) | 37.567, 47.233, 35.933 ps, error 0 to the printed digit | CI, `model` (short whole-circuit run, extracted, then the model) |
-| Model full-range endpoint INL at typical, slow, fast | recorded | 0.076, 0.081, 0.093 LSB | CI, `model` (model) |
-| Stop-tree skew over the 31 SAFF clocks at typical, slow, fast | at most 2 ps (project row `stop_skew`) | 0.40, 0.61, 0.22 ps | CI, `model` (extracted) |
-| Engine histogram DNL against the programmed DNL, typical and slow delay sets | at most 0.1 LSB | 0.0586, 0.0628 LSB | CI, `engine` (Icarus) |
-| Engine self-check failures | 0 | 0 | CI, `engine` (Icarus) |
-| Engine outputs unknown after reset | 0 | 0 | CI, `reset` (Icarus) |
-| Engine route violations, OpenROAD flow | 0 | 0 (4,036 cells) | CI, `flow` |
-| Engine setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 1.154 and 0.286 ns slow, 6.334 and 0.121 ns fast | CI, `flow` |
-| Stop tree delay and leaf skew at typical, slow, fast | 2 ps skew (design target) | 206, 325, 141 ps; 0.36, 0.63, 0.22 ps | `make design BENCH=stop_tree CORNER=C` (schematic) |
-| Rising against falling tap sampling instant at slow, 4 legs | none | 5.8 ps | `make design BENCH=tap_aperture CORNER=slow` (schematic) |
+| `sweep` | 3 | 47.0 | 44.4 |
+| `dnl` | 40 | 32.0 | 35.3 |
+| `detector` | 123 | 30.1 | 23.8 |
+| `model` | 3 | 4.7 | 4.9 |
+| stop-leaf fault (`model`) | 3 | 4.3 | 4.7 |
+| replica fault (`model`) | 3 | | 4.7 |
+| `sweep_forced` | 3 | 3.3 | 3.3 |
+| `flow` (folder time, runs on two cores) | 1 | 3.0 | 3.0 |
+| `line` | 3 | 2.5 | 2.3 |
+| `sampler` | 3 | | 2.2 |
+| `power` | 1 | 1.8 | 1.9 |
+| `engine`, saturation fault, capture fault, `saff_hold`, `reset` | 9 | 2.1 | 2.2 |
 
-The sweep reads its codes from 32 steps at reltol 1e-3 and trtol 1, which read the line about 1 %
-slow but give codes that agree with their own conversion's probes. Its LSB and INL come from one
-more conversion in the same transient at reltol 5e-4 and trtol 0.5, whose stop comes after tap 31.
-That part (`sweep_short`, one loose conversion and two accurate ones at the same stops) reads
-within 0.5 % of a 10 ps maximum step (`sweep_step`) at each corner: 37.538 against 37.480 ps at
-typical (+0.15 %), 47.218 against 47.003 ps at slow (+0.46 %) and 35.907 against 35.870 ps at fast
-(+0.10 %), extracted, run with `signoff sim benches/crossings.toml sweep_short --corner C` and the
-same for `sweep_step`. The forced-class run keeps the loose settings, which read about 1 % slow
-and only feed the spread goal. The detector bench runs at reltol 1e-3 and trtol 1 and takes a
-chgtol of 2 fC from just before the precharge lets go of the RC line until tap 29 has crossed at
-slow. It reads tap 29 at 5.309, 8.783 and 3.621 ns at typical, slow and fast, +0.22 %, +0.39 % and
-+0.03 % against a 10 ps maximum step (schematic). The detector's class and the whole sweep at
-every crossing of the supply and temperature range, and at five dies next to a class threshold,
-are in `doc/crossings.md` (extracted, made by `benches/crossings.py` outside CI). Its detector rows are of this state. Its
-sweep at ss 1.32 V 60 C was run with the sweep's accurate conversions after idle, before they
-moved after the 32 steps, and the other sweep rows before the tap buffer's first PMOS was resized
-and the sweep was split. Detector and sweep give the same class at every point.
-The SAFF, stop tree and tap buffer benches at two of those corners are in
-`doc/crossings_blocks.md` (schematic).
-
-The table's figures are from the clean-clone CI at commit 652e94d on an 8-core EPYC host, alone
-on the machine (the commits after it change documents only); a clean-clone CI at 319517b an hour
-and a half before gave every figure the same. Both ended SIGNOFF PASS on `signoff/anktdc.toml` and
-`signoff/delay_line.toml`, with the four planted faults caught (the capture edge on `detector`, a
-stop-tree leaf on `model`, a leg's enable gate on the wrong track in the drawn line, caught by LVS,
-and bin saturation on `engine`). At 652e94d `.ci/run` printed 1863 s of wall time and 11530 s of
-CPU time (192 CPU minutes), at 319517b 1364 s and 8225 s (137 CPU minutes). Summed from the run
-folders, each run's time from its deck or command to its last file (the flow's from its own CPU
-count, since it runs on two cores):
-
-| Bench | Runs | CPU minutes at 652e94d | at 319517b |
-|---|---|---|---|
-| `sweep` | 3 | 65.2 | 48.4 |
-| `dnl` | 40 | 45.0 | 33.5 |
-| `detector` | 123 | 43.7 | 28.3 |
-| `flow` | 1 | 8.1 | 5.8 |
-| `model` | 3 | 7.4 | 5.1 |
-| planted stop-tree leaf fault (`model`) | 3 | 6.4 | 4.8 |
-| `sweep_forced` | 3 | 4.7 | 3.4 |
-| `line` | 3 | 3.8 | 2.4 |
-| `power` | 1 | 2.8 | 1.9 |
-| `engine` | 1 | 1.4 | 0.9 |
-| planted saturation fault (`engine`) | 1 | 1.2 | 0.9 |
-| planted capture-edge fault (`detector`) | 3 | 1.2 | 0.7 |
-| `saff_hold` | 3 | 0.3 | 0.2 |
-| `reset` | 1 | under 0.1 | under 0.1 |
-
-The host's speed under full load drifts. Between the two runs only Python that writes the same
-files changed, yet every bench took about 1.4 times as long in the second. 192 CPU minutes is over
-the architecture's budget of about 150, and on a 2-core machine of the slower kind it comes to
-about 154 minutes against the 120 allowed, so the time stays on the pending list (`ci_time`). The
-sweep prints bounds on how much later odd SAFFs sample than even ones (`odd_even_delay_min_ps`,
-`odd_even_delay_max_ps`). At the three named corners both runs read -1.12 to 16.10, -4.40 to 10.10
-and 1.90 to 10.30 ps (extracted).
+At about 135 CPU minutes a 2-core machine of the slower kind (1.6 times) would take about
+108 minutes, against the 120 allowed, and the architecture's 30-minute aim is not met, so
+`ci_time` stays on the pending list.
 
 ## Tools
 

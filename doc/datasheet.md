@@ -49,8 +49,9 @@ The code-density engine is the module `tdc_cde`. It sits beside the macro on the
 The class is captured 3.5 cycles after release, but the legs follow later: en4 settles 2.66 ns
 after the capture edge at slow and en3 1.33 ns after it at fast (`detector`, CI, schematic), so
 cls and the legs are given together at 4.0 cycles. The engine's windows for q and code[4:0] follow
-from its clock and the macro's stop_out delay, which runs from 234.0 ps at fast to 540.3 ps at
-slow (`model`, CI, extracted line). The engine sees a conversion at the first clk edge after
+from its clock and the macro's stop_out delay, which runs from 207.9 ps at fast to 494.3 ps at
+slow (`model`, CI, extracted). The engine bench's slow delay set keeps 540.3 ps, the line-only
+figure, which covers it. The engine sees a conversion at the first clk edge after
 stop_out rises, registers q two clocks later and updates code[4:0] on the clock after that.
 
 ## Transfer curve
@@ -58,17 +59,17 @@ stop_out rises, registers q two clocks later and updates code[4:0] on the clock 
 ![Transfer curve](transfer.png)
 
 The code against stop-minus-start skew at the three named corners, from the 32 steps of the
-`sweep` bench in CI (whole circuit, extracted line, the detector setting the legs). The first
-transition lies between 1.18 and 1.32 LSB at every corner, so code 0 is always seen and a tester
+`sweep` bench in CI (whole circuit, extracted, the detector setting the legs). The first
+transition lies between 1.17 and 1.35 LSB at every corner, so code 0 is always seen and a tester
 window from -0.1 ns holds code 1 whole.
 
 | Corner | Process, supply, temperature | Class (cls) | Legs on | LSB | First transition | Codes seen |
 |---|---|---|---|---|---|---|
-| typical | tt, 1.20 V, 27 °C | 1 (10) | 3 | 37.57 ps | 1.18 LSB | 0 to 31 |
-| slow | ss, 1.08 V, 105 °C | 2 (11) | 4 | 47.23 ps | 1.32 LSB | 0 to 31 |
-| fast | ff, 1.32 V, 0 °C | 0 (00) | 2 | 35.93 ps | 1.20 LSB | 0 to 31 |
+| typical | tt, 1.20 V, 27 °C | 1 (10) | 3 | 37.57 ps | 1.33 LSB | 0 to 31 |
+| slow | ss, 1.08 V, 105 °C | 2 (11) | 4 | 47.27 ps | 1.17 LSB | 0 to 31 |
+| fast | ff, 1.32 V, 0 °C | 0 (00) | 2 | 35.93 ps | 1.35 LSB | 0 to 31 |
 
-With the class forced to typical the same circuit gives 37.82, 60.62 and 25.31 ps at typical, slow and fast
+With the class forced to typical the same circuit gives 37.95, 60.75 and 25.34 ps at typical, slow and fast
 (`sweep_forced`, CI, extracted), so the detector takes the worst-to-best spread to 0.320 of what
 it is without it, where the specification asks for at most 0.7.
 
@@ -78,7 +79,7 @@ it is without it, where the specification asks for at most 0.7.
 
 DNL and INL of codes 1 to 30 at the slow corner over the `dnl` bench's 40 mismatch samples in CI.
 Each sample's transitions are probed on the macro (extracted) and its SAFF timing offsets are read
-on a staircase of a second drawn sampler column (extracted) with the same mismatch statistics. All 40 samples hold the specification's 0.6 LSB, with the worst |DNL| of a sample between 0.153 and 0.325 LSB.
+on a staircase of a second drawn sampler column (extracted) with the same mismatch statistics. All 40 samples hold the specification's 0.6 LSB, with the worst |DNL| of a sample between 0.093 and 0.306 LSB.
 
 ![Model INL](inl_model.png)
 
@@ -86,16 +87,17 @@ The model's full-range endpoint INL at the three corners, from the `model` bench
 
 | Figure | typical | slow | fast | Run |
 |---|---|---|---|---|
-| Endpoint INL, whole circuit | 0.065 LSB | 0.071 LSB | 0.097 LSB | `sweep`, CI, extracted |
-| Endpoint INL, model over the full range | 0.076 LSB | 0.081 LSB | 0.093 LSB | `model`, CI, model |
-| LSB, model | 37.567 ps | 47.233 ps | 35.933 ps | `model`, CI, model |
-| LSB, model over the whole circuit, less 1 | 0 | 0 | 0 | goal `model_lsb_error`, CI |
+| Endpoint INL, whole circuit | 0.059 LSB | 0.079 LSB | 0.097 LSB | `sweep`, CI, extracted |
+| Endpoint INL, model over the full range | 0.055 LSB | 0.068 LSB | 0.112 LSB | `model`, CI, model |
+| LSB, model | 37.567 ps | 47.267 ps | 35.967 ps | `model`, CI, model |
+| LSB, model over the whole circuit, less 1 | 0 | 0 | +0.0009 | goal `model_lsb_error`, CI |
 
 ## Across the supply and temperature range
 
 The detector's class and the whole sweep at each crossing of the supply and temperature range,
 and at five dies next to a class threshold, each one `signoff sim` run with no mismatch (extracted
-line). The full table with its commands is `doc/crossings.md`, made by `benches/crossings.py`
+line, with the SAFFs and stop tree still on their schematics: these runs were not repeated with
+the sampler column drawn). The full table with its commands is `doc/crossings.md`, made by `benches/crossings.py`
 outside CI.
 
 | Process, supply, temperature | Class | LSB (ps) | First transition (LSB) |
@@ -126,7 +128,7 @@ rerun since.
 
 ## Power
 
-The macro draws 0.554 mW from its supply at typical, converting every 10 ns at mid-scale (640 ps),
+The macro draws 0.557 mW from its supply at typical, converting every 10 ns at mid-scale (640 ps),
 with the class captured and the detector idle (`power`, CI, extracted). The specification allows
 1.0 mW.
 
@@ -225,15 +227,15 @@ nominal one, so the model leaves out the step between odd and even SAFFs (on the
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| LSB from the model's staircase | 37.567 ps | 47.233 ps | 35.933 ps |
-| LSB of the whole circuit (`sweep`) | 37.567 ps | 47.233 ps | 35.933 ps |
-| LSB of the first edge after idle, from the short run | 38.688 ps | 47.886 ps | 37.218 ps |
-| First transition, model | 1.278 LSB | 1.376 LSB | 1.280 LSB |
-| Stop-tree skew over the 31 SAFFs | 0.40 ps | 0.61 ps | 0.22 ps |
-| SAFF clock to q | 123.5 ps | 202.7 ps | 80.7 ps |
-| stop pin to stop_out | 342.1 ps | 540.3 ps | 234.0 ps |
+| LSB from the model's staircase | 37.567 ps | 47.267 ps | 35.967 ps |
+| LSB of the whole circuit (`sweep`) | 37.567 ps | 47.267 ps | 35.933 ps |
+| LSB of the first edge after idle, from the short run | 38.712 ps | 47.420 ps | 37.421 ps |
+| First transition, model | 1.384 LSB | 1.375 LSB | 1.390 LSB |
+| Stop-tree skew over the 31 SAFFs | 0.81 ps | 1.46 ps | 0.56 ps |
+| SAFF clock to q | 144.2 ps | 238.2 ps | 94.2 ps |
+| stop pin to stop_out | 308.3 ps | 494.3 ps | 207.9 ps |
 
 All from the `model` bench in CI (whole circuit with the extracted line and sampler, then the model). The
-model's LSB and the sweep's agree to the printed 0.001 ps at every corner, so the goal
-`model_lsb_error` (within 5 %) reads 0. Both take their transitions on a 1 ps grid, which rounds
+model's LSB and the sweep's agree to the printed 0.001 ps at typical and slow and within
+0.034 ps at fast, so the goal `model_lsb_error` (within 5 %) reads 0.0009. Both take their transitions on a 1 ps grid, which rounds
 the LSB to 1/30 ps. The stop-tree skew is held to 2 ps by a project row.

@@ -570,3 +570,10 @@ drawn SAFFs clocked by the drawn tree.
   with the line's extracted wiring, which is the same at every tap, and steps 0.5 ps from -8 ps to
   +8 ps. At slow the first edge reaches the leaves about 1 ps later than the next one, which made
   the measured leads fall from the first step to the second, so the first step is a far one.
+- **The dnl bench cost 40 % more on the drawn column.** In the clean-clone CI at 2905bc8 its 40
+  samples took 44.8 CPU minutes against 32.0 before (run-folder times): a sample's transitions deck
+  took 27 s against 22 s and its offsets deck 38 s against 24 s. Side by side, the offsets deck with
+  flip-flop loads on q took 30.6 CPU s and without them 26.4 s, so the dnl bench leaves them out
+  (the sampler bench keeps them). Dropping the staircase's far steps at -40 ps and +40 ps as well
+  failed 10 of 40 samples in the next CI (447f8eb): a SAFF still deciding at -18 ps or +20 ps sat at
+  the end of the staircase, where no threshold can be read. The far steps are back.
