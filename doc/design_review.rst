@@ -507,8 +507,9 @@ supply and temperature box.
    * - DR35
      - Straight t and c entry could not carry the even-tap swap.
      - medium
-     - Every slot takes t on inp and c on inn, and even slots take the
-       latch's other output at the top edge.
+     - Every slot is the same SAFF, placed flipped so that c enters on inp
+       and t on inn, and odd slots take the latch's other output (qb) at
+       the top edge.
      - ``sampler``: extracted wiring 0.481/0.482 fF on t1/c1 and
        0.479/0.482 fF on t2/c2, and each slot's offset with no mismatch
        at 2e95bc1: largest slot offset from the mean 0.76, 0.91 and 0.61 ps.

@@ -53,9 +53,10 @@ node carries 8.34 fF of extracted wiring (`doc/layout_delay_line.png` shows the 
 The sampler column is 410.8 µm by 23.0 µm and uses the line's coordinates, so slot s sits over
 unit s and t and c go straight up into it. A row of 34 identical SAFFs (8.8 µm by 8.7 µm) holds a
 load-only dummy over the near dummy, the end SAFF of tap 0, SAFFs 1 to 31 and the end SAFF of the
-far dummy. Every SAFF is mirror-symmetric about an axis midway between its t and c entries, takes
-t on inp and c on inn, and sends both latch outputs up on metal4; even slots take their code bit
-from the other output at the top edge. The stop tree runs in a 14.3 µm channel above the SAFFs,
+far dummy. Every SAFF is mirror-symmetric about an axis midway between its t and c entries and is
+placed flipped, so t meets its inn side and c its inp side, which sets the drawn SAFF's small
+residual offset against the tap buffers' odd/even step. Both latch outputs go up on metal4, and
+odd slots take their code bit from qb, even ones from q, at the top edge. The stop tree runs in a 14.3 µm channel above the SAFFs,
 with one metal3 track a level, each leaf at the middle of its four slots and each upper level at
 the middle of its two loads. The stop input buffer sits at the root and the stop_out buffer over
 the far end slot. The extraction puts 0.48 fF of wiring on every SAFF input (inp and inn within
@@ -89,7 +90,7 @@ the schematic", but every run of those rows simulates Magic's extraction of both
 | Stop arrival spread over the 31 SAFF clocks, whole circuit | at most 2 ps (project row `stop_skew`) | 0.40, 0.61, 0.22 ps | 0.81, 1.46, 0.56 ps | `model` |
 | Stop arrival spread, column alone from a kit driver | at most 2 ps (project row `stop_spread`) | | 0.83, 1.49, 0.50 ps | `signoff/sampler.toml` bench `sampler` |
 | Each slot's systematic time offset, no mismatch (largest from the mean) | under 1 ps (design target) | | 0.76, 0.91, 0.61 ps; odd minus even 0.86, 0.31, 0.74 ps | `sampler`, 0.5 ps staircase |
-| Extracted wiring on inp and inn, SAFF 1 and SAFF 2 | within 0.05 fF (design target) | 0.5 fF each (estimate) | inp 0.481 and 0.479 fF, inn 0.482 and 0.482 fF (t1, c1, t2, c2 as drawn) | `sampler` |
+| Extracted wiring on inp and inn, SAFF 1 and SAFF 2 | within 0.05 fF (design target) | 0.5 fF each (estimate) | t1 0.482, c1 0.481, t2 0.479, c2 0.481 fF (c on inp, t on inn) | `sampler` |
 | First transition of the model | 0 to 2 LSB (project row `model_first_transition`) | 1.278, 1.376, 1.280 LSB | 1.384, 1.375, 1.390 LSB | `model` |
 | stop pin to stop_out | none | 342.1, 540.3, 234.0 ps | 308.3, 494.3, 207.9 ps | `model` |
 | Model LSB and full-range INL | LSB within 5 % of the sweep's (goal `model_lsb_error`) | 37.567, 47.233, 35.933 ps; 0.076, 0.081, 0.093 LSB | 37.567, 47.267, 35.967 ps; 0.055, 0.068, 0.112 LSB | `model` (model) |

@@ -517,8 +517,8 @@ from its drawn layout (`make layout`, capacitance only) and every other block fr
 
 The SAFF array, its two end SAFFs, a load-only dummy over the line's near dummy, the stop input
 buffer, the tree and the stop_out buffer are one drawn leaf, `tdc_sampler` (`layout/tdc_sampler.tcl`).
-Every slot is the same mirror-symmetric SAFF with t on inp and c on inn, and even slots take their
-code bit from the SR latch's other output at the top edge. The SAFF and tree schematics lost their
+Every slot is the same mirror-symmetric SAFF, placed flipped so that c enters on inp and t on inn,
+and odd slots take their code bit from the SR latch's qb at the top edge. The SAFF and tree schematics lost their
 wire estimates, since the extraction now carries the wiring. Three benches still place a lone SAFF
 from `cells/tdc_saff.spice`: `line` (loads on the line alone, with 0.48 fF of input wiring each, the
 extracted value), `saff_hold`, and the design benches. The dnl bench's offsets deck no longer uses
