@@ -159,7 +159,7 @@ foreach k [array names W_TREE] {
 }
 
 # ---------------------------------------------------------------------------------------------
-# SAFF floor plan: u = x - axis, y from the block's bottom edge. The inp side (t, dp, sb, q) is
+# SAFF floor plan: u = x - axis, y from the block's bottom edge. The inp side (dp, sb, q) is
 # on the right, the inn side (c, dn, rb, qb) its mirror image on the left.
 
 set wT   [finger $W_SAFF(n0) 2]    ;# tail finger
