@@ -160,7 +160,7 @@ foreach k [array names W_TREE] {
 
 # ---------------------------------------------------------------------------------------------
 # SAFF floor plan: u = x - axis, y from the block's bottom edge. The inp side (dp, sb, q) is
-# on the right, the inn side (c, dn, rb, qb) its mirror image on the left.
+# on the right, the inn side (dn, rb, qb) its mirror image on the left.
 
 set wT   [finger $W_SAFF(n0) 2]    ;# tail finger
 set cgT  [cgap $wT $L]
