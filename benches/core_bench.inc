@@ -6,7 +6,8 @@
 
 * Direct Newton fails on this circuit's operating point. With KLU, source stepping failed at most
 * points of the supply and temperature box once the sampler column was drawn, and dynamic gmin
-* stepping found every one, so gmin stepping goes first and source stepping stays as the fallback.
+* stepping found all but one (sf, 1.08 V, 105 C, where ngspice's transient operating point found
+* it), so gmin stepping goes first and source stepping stays as the fallback.
 .option noopiter gminsteps=1
 
 * supplies
