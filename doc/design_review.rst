@@ -445,6 +445,13 @@ events, enable changes and resets.
      - The datasheet keeps shift_en high for the start bit and all 528 bits
        and says that a paused read-out is lost.
      - Reading. The ``engine`` bench's read-outs run whole.
+   * - DR38
+     - The documents claimed more than the runs: q at slow, INL and DNL
+       without the sampling step, the box's LSB range, the first transition,
+       and no word on re-capturing the class.
+     - low
+     - Datasheet and README corrected.
+     - Reading.
 
 Review of the drawn-sampler plan
 --------------------------------

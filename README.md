@@ -81,10 +81,10 @@ the schematic", but every run of those rows simulates Magic's extraction of both
 | LSB at typical, slow, fast (detector sets the legs) | 36 ps to 44 ps at typical, 30 ps to 54 ps at each corner | 37.567, 47.233, 35.933 ps | 37.567, 47.267, 35.933 ps | `sweep`, accurate conversion |
 | LSB at typical, slow, fast, class forced to typical | none (input to the spread goal) | 37.823, 60.623, 25.307 ps | 37.953, 60.750, 25.340 ps | `sweep_forced` (reltol 1e-3) |
 | LSB spread with the detector against forced | at most 0.7 | 0.320 | 0.320 | goal `lsb_spread_ratio` |
-| LSB stretch band at every corner | 34 ps to 48 ps | met | met | `sweep` |
-| Endpoint INL at typical, slow, fast | ±1.5 LSB | 0.065, 0.071, 0.097 LSB | 0.059, 0.079, 0.097 LSB | `sweep`, accurate conversion |
-| First transition at typical, slow, fast | 0 to 2 LSB (project row) | 1.176, 1.316, 1.195 LSB | 1.333, 1.170, 1.352 LSB | `sweep` |
-| Code span, conversions out of order, q unsettled at 1.0 ns | 31, 0, 0 | 31, 0, 0 at every corner | 31, 0, 0 at every corner | `sweep` |
+| LSB stretch band at every corner | 34 ps to 48 ps | met at the three named corners | met at the three named corners; missed at ss, 1.32 V, 105 °C, where the detector reads slow (11) at the top supply and the LSB is 31.03 ps (`signoff sim signoff/anktdc.toml sweep --corner slow --at vdd=1.32 --samples 0 -j 1`, run outside CI on the design files of 2e95bc1, extracted line and sampler) | `sweep` |
+| Endpoint INL at typical, slow, fast, of the probed crossings (leaves out the odd/even sampling step, so the codes' own INL is larger) | ±1.5 LSB | 0.065, 0.071, 0.097 LSB | 0.059, 0.079, 0.097 LSB | `sweep`, accurate conversion |
+| First transition at typical, slow, fast: tap 1's probed crossing less the sampling delay fitted over all SAFFs (code 1 itself begins earlier by part of the odd/even sampling step) | 0 to 2 LSB (project row) | 1.176, 1.316, 1.195 LSB | 1.333, 1.170, 1.352 LSB | `sweep` |
+| Code span, conversions out of order, q unsettled at 1.0 ns, bits at the code's edge apart | 31, 0, 0 | 31, 0, 0 at every corner | 31, 0, 0 at every corner | `sweep` |
 | Odd minus even SAFF sampling delay, bounds | none | -1.12..16.10, -4.40..10.10, 1.90..10.30 ps | -0.20..8.00, -5.10..6.80, -0.80..8.20 ps | `sweep` |
 | Supply power at typical | at most 1.0 mW | 0.554 mW | 0.557 mW | `power` |
 | Stop arrival spread over the 31 SAFF clocks, whole circuit | at most 2 ps (project row `stop_skew`) | 0.40, 0.61, 0.22 ps | 0.81, 1.46, 0.56 ps | `model` |
@@ -99,7 +99,7 @@ the schematic", but every run of those rows simulates Magic's extraction of both
 | Detector class error at typical, slow, fast | 0 | 0, 0, 0 | 0, 0, 0 | `detector` (schematic) |
 | Tap 29 after launch at typical, slow, fast | none | 5.309, 8.783, 3.621 ns | 5.309, 8.787, 3.621 ns | `detector` (schematic) |
 | Detector at 1.08 V, 40 mismatch samples a corner | at most 1 class off, no invalid state | met | met | `detector` (schematic) |
-| DNL yield at slow, 40 mismatch samples | at least 0.95 with worst \|DNL\| at most 0.6 LSB | 40 of 40, worst 0.153 to 0.325 LSB | 40 of 40, worst 0.093 to 0.306 LSB, mean offset sigma 1.68 ps, no threshold on the coarse steps | `dnl` (extracted) |
+| DNL yield at slow, 40 mismatch samples, of the probed crossings (leaves out the odd/even sampling step, so the codes' own DNL is larger) | at least 0.95 with worst \|DNL\| at most 0.6 LSB | 40 of 40, worst 0.153 to 0.325 LSB | 40 of 40, worst 0.093 to 0.306 LSB, mean offset sigma 1.68 ps, no threshold on the coarse steps | `dnl` (extracted) |
 | SAFF hold, 10 µs with swapped inputs at 105 °C | 0 flips | 0 | 0 | `saff_hold` (schematic lone SAFF) |
 | Engine histogram DNL error, typical and slow sets | at most 0.1 LSB | 0.0586, 0.0628 LSB | 0.0586, 0.0628 LSB | `engine` (Icarus) |
 | Engine failures, unknown outputs after reset | 0, 0 | 0, 0 | 0, 0 | `engine`, `reset` (Icarus) |

@@ -13,7 +13,7 @@ Every figure below names the run that made it and says what was simulated. "Extr
 the delay line and the sampler column were simulated from their drawn and extracted layouts
 (capacitance only) and every other block from its schematic, "schematic" means all blocks from
 their schematics, and "model" means the real-number model `tdc_model` in Icarus. "CI" is the
-clean-clone run of `.ci/run` at commit 2905bc8, whose run folders are under
+clean-clone run of `.ci/run` at commit 2e95bc1, whose run folders are under
 `build/signoff/anktdc/spec/`.
 
 ## Pins
@@ -28,8 +28,8 @@ The analog macro is the subcircuit `tdc_core`. Every input is a full-swing CMOS 
 | rst_n | in | Active low, released synchronously to clk. |
 | ovr_en | in, static | 1 forces the class to ovr_code. |
 | ovr_code[1:0] | in, static | Forced class, coded as cls. |
-| q[30:0] | out | Thermometer code. q[k] is 1 when the start edge had passed tap k+1 at the stop edge. Valid 1.0 ns after stop rises, until the next stop rises. |
-| cls[1:0] | out | Detector class: 11 slow, 10 typical, 00 fast. 01 is invalid and drives like typical. Valid, with the legs switched to it, 4.0 clock cycles after reset is released. |
+| q[30:0] | out | Thermometer code. q[k] is 1 when the start edge had passed tap k+1 at the stop edge. Valid 1.0 ns after stop rises, until the next stop rises, except the bit at the edge of the code, which at slow can still be resolving then when the stop edge lands next to its transition. The engine reads q 20 ns later. The 1.0 ns figure is of the `sweep` bench (CI, extracted) with each q bit loaded by one kit `sg13g2_dfrbp_1` D input; the bench counts bits at the code's edge apart from late conversions. |
+| cls[1:0] | out | Detector class: 11 slow, 10 typical, 00 fast. 01 is invalid and drives like typical. Valid, with the legs switched to it, 4.0 clock cycles after reset is released. The class is captured once after reset and held. Reset the macro again after the supply or the die temperature has moved, since a class held from other conditions can take the LSB outside 30 ps to 54 ps. |
 | stop_out | out | Buffered stop from the stop tree's 32nd leaf, for the engine. |
 | vdd, vss | supply | 1.08 V to 1.32 V core supply. |
 
@@ -60,10 +60,13 @@ stop_out rises, registers q two clocks later and updates code[4:0] on the clock 
 
 The code against stop-minus-start skew at the three named corners, from the 32 steps of the
 `sweep` bench in CI (whole circuit, extracted, the detector setting the legs). The first
-transition lies between 1.17 and 1.35 LSB at every corner, so code 0 is always seen and a tester
-window from -0.1 ns holds code 1 whole.
+transition in the table is tap 1's probed crossing less the sampling delay fitted over all 31
+SAFFs, and lies between 1.17 and 1.35 LSB at the three corners. SAFF 1 is odd and samples earlier
+than that fitted delay by part of the odd/even sampling step (on the pending list as
+`saff_sampling_spread`), so code 1 itself begins earlier than the table gives. Code 0 is still
+seen at every corner of the sweep, and a tester window from -0.1 ns holds code 1 whole.
 
-| Corner | Process, supply, temperature | Class (cls) | Legs on | LSB | First transition | Codes seen |
+| Corner | Process, supply, temperature | Class (cls) | Legs on | LSB | First transition (tap 1 probed, less the fitted sampling delay) | Codes seen |
 |---|---|---|---|---|---|---|
 | typical | tt, 1.20 V, 27 °C | 1 (10) | 3 | 37.57 ps | 1.33 LSB | 0 to 31 |
 | slow | ss, 1.08 V, 105 °C | 2 (11) | 4 | 47.27 ps | 1.17 LSB | 0 to 31 |
@@ -80,10 +83,13 @@ it is without it, where the specification asks for at most 0.7.
 DNL and INL of codes 1 to 30 at the slow corner over the `dnl` bench's 40 mismatch samples in CI.
 Each sample's transitions are probed on the macro (extracted) and its SAFF timing offsets are read
 on a staircase of a second drawn sampler column (extracted) with the same mismatch statistics. All 40 samples hold the specification's 0.6 LSB, with the worst |DNL| of a sample between 0.093 and 0.306 LSB.
+These figures are of the probed crossings and the staircase offsets, in which odd and even SAFFs
+are symmetric: they leave out the odd/even sampling step (pending as `saff_sampling_spread`), so
+the DNL of the codes themselves is larger, with codes alternating wide and narrow.
 
 ![Model INL](inl_model.png)
 
-The model's full-range endpoint INL at the three corners, from the `model` bench in CI. It stays within 0.1 LSB everywhere, with the odd/even pattern of the rising and falling cells.
+The model's full-range endpoint INL at the three corners, from the `model` bench in CI. It stays within 0.07 LSB at typical and slow and reaches 0.112 LSB at fast, with the odd/even pattern of the rising and falling cells. The model leaves out the odd/even sampling step of the SAFFs (see below).
 
 | Figure | typical | slow | fast | Run |
 |---|---|---|---|---|
@@ -91,6 +97,11 @@ The model's full-range endpoint INL at the three corners, from the `model` bench
 | Endpoint INL, model over the full range | 0.055 LSB | 0.068 LSB | 0.112 LSB | `model`, CI, model |
 | LSB, model | 37.567 ps | 47.267 ps | 35.967 ps | `model`, CI, model |
 | LSB, model over the whole circuit, less 1 | 0 | 0 | +0.0009 | goal `model_lsb_error`, CI |
+
+Both INL rows are of probed crossings (the whole circuit's tap-buffer crossings less each SAFF's
+clock arrival, and the model's delays) and leave out the odd/even sampling step of the SAFFs, so
+the INL of the codes themselves is larger. The step stands on the pending list as
+`saff_sampling_spread`.
 
 ## Across the supply and temperature range
 
@@ -100,7 +111,7 @@ line, with the SAFFs and stop tree still on their schematics: these runs were no
 the sampler column drawn). The full table with its commands is `doc/crossings.md`, made by `benches/crossings.py`
 outside CI.
 
-| Process, supply, temperature | Class | LSB (ps) | First transition (LSB) |
+| Process, supply, temperature | Class | LSB (ps) | First transition (LSB, tap 1 probed, less the fitted sampling delay) |
 |---|---|---|---|
 | ss, 1.08 V, 0 C | 2 | 47.90 | 1.461 |
 | ss, 1.32 V, 0 C | 1 | 37.06 | 1.299 |
@@ -120,8 +131,12 @@ outside CI.
 | tt, 1.26 V, 0 C | 0 | 48.25 | 1.29 |
 | ff, 1.14 V, 60 C | 0 | 48.81 | 1.165 |
 
-The largest LSB in the box is 48.81 ps (ff, 1.14 V, 60 °C, class 0) and the smallest 36.74 ps
-(sf, 1.08 V, 105 °C, class 2), both inside the specification's 30 ps to 54 ps. The detector rows
+Of the points in this table, the largest LSB is 48.81 ps (ff, 1.14 V, 60 °C, class 0) and the
+smallest 36.74 ps (sf, 1.08 V, 105 °C, class 2), both inside the specification's 30 ps to 54 ps.
+The table leaves out ss, 1.32 V, 105 °C, where the detector reads slow (11) at the top supply, so
+the line runs four legs there and the sweep gives 31.03 ps (`signoff sim signoff/anktdc.toml sweep --corner slow --at vdd=1.32 --samples 0 -j 1`, run outside CI on the design files of 2e95bc1, extracted line and sampler): inside 30 ps to 54 ps, but
+below the stretch band's 34 ps. It also leaves out dies just past a class threshold, whose LSBs
+lie outside the table's range. The detector rows
 are of this circuit. Most sweep rows were run before the tap buffer's first PMOS was resized and
 before the sweep was split into loose codes and an accurate conversion, and they have not been
 rerun since.
