@@ -15,7 +15,7 @@ with the SAFFs, the stop input buffer, the stop tree and the stop_out buffer
 A real-number model of the macro (`model/tdc_model.sv`) takes its delays from a short
 whole-circuit run at each corner, and the code-density engine (`rtl/tdc_cde.sv`) counts codes for
 production test and goes through the stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
-What is open stands in `signoff/pending`.
+What is open stands in `signoff/pending`, which `.ci/run` prints before the checks.
 
 ## Block diagram
 
