@@ -451,7 +451,8 @@ events, enable changes and resets.
        and no word on re-capturing the class.
      - low
      - Datasheet and README corrected.
-     - Reading.
+     - The ``sweep`` run at ss, 1.32 V, 105 C outside CI (extracted):
+       class 11, 31.03 ps. The rest by reading against the CI at 2e95bc1.
 
 Review of the drawn-sampler plan
 --------------------------------

@@ -89,7 +89,7 @@ the DNL of the codes themselves is larger, with codes alternating wide and narro
 
 ![Model INL](inl_model.png)
 
-The model's full-range endpoint INL at the three corners, from the `model` bench in CI. It stays within 0.07 LSB at typical and slow and reaches 0.112 LSB at fast, with the odd/even pattern of the rising and falling cells. The model leaves out the odd/even sampling step of the SAFFs (see below).
+The model's full-range endpoint INL at the three corners, from the `model` bench in CI. It stays within 0.07 LSB at typical and slow and reaches 0.112 LSB at fast, with the odd/even pattern of the rising and falling cells.
 
 | Figure | typical | slow | fast | Run |
 |---|---|---|---|---|

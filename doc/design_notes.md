@@ -577,3 +577,14 @@ drawn SAFFs clocked by the drawn tree.
   (the sampler bench keeps them). Dropping the staircase's far steps at -40 ps and +40 ps as well
   failed 10 of 40 samples in the next CI (447f8eb): a SAFF still deciding at -18 ps or +20 ps sat at
   the end of the staircase, where no threshold can be read. The far steps are back.
+
+## Corners outside the crossing table
+
+- **The stretch band is missed at ss, 1.32 V, 105 °C.** One sweep run there (`signoff sim
+  signoff/anktdc.toml sweep --corner slow --at vdd=1.32 --samples 0 -j 1`, outside CI, design
+  files of 2e95bc1, extracted line and sampler) read class 11 and an LSB of 31.03 ps: inside 30 ps
+  to 54 ps, below the stretch band's 34 ps. Cause: at 105 °C the slow die's RC line still reads
+  slow at the top supply, so four legs conduct while 1.32 V makes each leg fast. The crossing table
+  held ss at 1.32 V only at 0 °C and 60 °C (class 1; 38.14 ps with three legs at 60 °C, line-only
+  crossing run); four legs take about 0.78 of a three-leg LSB (the model's leg ratio, CI sweeps). Fix: none yet; the miss stands on the
+  pending list as `lsb_stretch_box`, and the datasheet gives the table's range as the table's.
